@@ -1,0 +1,1 @@
+"""SKY130 layout primitives, each drawn by one generator in both views."""

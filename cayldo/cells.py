@@ -1,0 +1,49 @@
+"""The reference cells that signoff/prims.toml judges, and their build."""
+
+import argparse
+import os
+import sys
+
+from . import schematic
+from .primitives import pass_array
+
+CELLS = {
+    "pass_array_f7_n36_s6": (pass_array, pass_array.Params(
+        name="pass_array_f7_n36_s6", finger_w=7000, fingers=6, segments=6)),
+    "pass_array_f5_n8_s2": (pass_array, pass_array.Params(
+        name="pass_array_f5_n8_s2", finger_w=5000, fingers=4, segments=2, load_ma=1.0)),
+}
+
+
+def write(generator, params, out):
+    """Both views of one cell; nothing is written unless both are drawn."""
+    layout, cell = generator.layout(params)
+    text = schematic.spice(generator.schematic_module(params))
+    gds = os.path.join(out, "gds", f"{params.name}.gds")
+    spice = os.path.join(out, "spice", f"{params.name}.spice")
+    os.makedirs(os.path.dirname(gds), exist_ok=True)
+    os.makedirs(os.path.dirname(spice), exist_ok=True)
+    layout.write(gds)
+    with open(spice, "w") as handle:
+        handle.write(text)
+    return gds, spice
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="build the reference cells")
+    parser.add_argument("out", help="build folder, for example build")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+    names = args.cells or list(CELLS)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        parser.error(f"unknown cells: {' '.join(unknown)}")
+    for name in names:
+        generator, params = CELLS[name]
+        for path in write(generator, params, args.out):
+            print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

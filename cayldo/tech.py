@@ -1,0 +1,245 @@
+"""Layers, rule values and device names of sky130A.
+
+Every length is an integer number of database units (1 nm). Rule names are
+those of the kit's periphery rules, as the KLayout deck and Magic's sky130A
+technology file report them.
+"""
+
+from dataclasses import dataclass
+
+DBU_UM = 0.001
+GRID = 5
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "hvtp": (78, 44),
+    "hvi": (75, 20),
+    "lvid": (81, 60),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "prbndry": (235, 4),
+    "li_label": (67, 5),
+    "met1_label": (68, 5),
+    "met2_label": (69, 5),
+    "met3_label": (70, 5),
+    "met4_label": (71, 5),
+    "li_pin": (67, 16),
+    "met1_pin": (68, 16),
+    "met2_pin": (69, 16),
+    "met3_pin": (70, 16),
+    "met4_pin": (71, 16),
+    # project marker of a matched group, read by the guard-ring rule deck
+    "match_marker": (250, 0),
+}
+
+LABEL_OF = {
+    "li": ("li_label", "li_pin"),
+    "met1": ("met1_label", "met1_pin"),
+    "met2": ("met2_label", "met2_pin"),
+    "met3": ("met3_label", "met3_pin"),
+    "met4": ("met4_label", "met4_pin"),
+}
+
+RULES = {
+    # diffusion and tap
+    "difftap.1": 150,    # diff or tap width
+    "difftap.3": 270,    # diff or tap spacing
+    "difftap.8": 180,    # nwell enclosure of p-diff
+    "difftap.9": 340,    # n-diff spacing to nwell
+    "difftap.10": 180,   # nwell enclosure of n-tap
+    "difftap.11": 130,   # p-tap spacing to nwell
+    "nwell.1": 840,      # nwell width
+    "nwell.2a": 1270,    # nwell spacing
+    # implants
+    "nsd.5a": 125,       # nsdm enclosure of n-diff
+    "psd.5a": 125,       # psdm enclosure of p-diff
+    "nsd.5b": 125,       # nsdm enclosure of n-tap
+    "psd.5b": 125,       # psdm enclosure of p-tap
+    "nsdm.2": 380,       # implant width
+    "nsdm.1": 380,       # implant spacing
+    "lvtn.1a": 380,      # lvtn width
+    "lvtn.4b": 180,      # lvtn enclosure of gate
+    "hvi.1": 600,        # thick-oxide width
+    "hvi.4": 180,        # thick-oxide enclosure of diff
+    # poly
+    "poly.1a": 150,      # poly width
+    "poly.1b": 350,      # pfet_01v8_lvt gate length
+    "poly.2": 210,       # poly spacing
+    "poly.4": 75,        # poly spacing to diff
+    "poly.7": 250,       # diff extension beyond gate
+    "poly.8": 130,       # poly endcap beyond diff
+    # contacts
+    "licon.1": 170,      # licon size
+    "licon.2": 170,      # licon spacing
+    "licon.5a": 40,      # diff enclosure of licon
+    "licon.5c": 60,      # diff enclosure of licon, one direction
+    "licon.7": 120,      # tap enclosure of licon, one direction
+    "licon.8": 50,       # poly enclosure of poly licon
+    "licon.8a": 80,      # poly enclosure of poly licon, one direction
+    "licon.9": 235,      # poly licon spacing to p-diff (with psd.5a)
+    "licon.11": 55,      # diff licon spacing to gate
+    "licon.14": 190,     # poly licon spacing to diff
+    "licon.15": 100,     # npc enclosure of poly licon
+    "licon.4": 90,       # diff licon spacing to npc
+    "npc.1": 270,        # npc width
+    "npc.2": 270,        # npc spacing
+    # local interconnect
+    "li.1": 170,
+    "li.3": 170,
+    "li.5": 80,          # li enclosure of licon, one direction
+    "li.6": 56100,       # li area, nm2 / 1000 (square um times 1e6 below)
+    "ct.1": 170,         # mcon size
+    "ct.2": 190,         # mcon spacing
+    # metal 1
+    "m1.1": 140,
+    "m1.2": 140,
+    "m1.3ab": 280,       # spacing to m1 wider than 3 um
+    "m1.4": 30,          # m1 enclosure of mcon
+    "m1.5": 60,          # m1 enclosure of mcon, one direction
+    "m1.6": 83000,       # m1 area in nm2 / 1000
+    "via.1a": 150,
+    "via.2": 170,
+    "via.4a": 55,        # m1 enclosure of via
+    "via.5a": 85,        # m1 enclosure of via, one direction
+    # metal 2
+    "m2.1": 140,
+    "m2.2": 140,
+    "m2.3ab": 280,
+    "m2.4": 55,          # m2 enclosure of via
+    "m2.5": 85,          # m2 enclosure of via, one direction
+    "via2.1a": 200,
+    "via2.2": 200,
+    "via2.4": 40,        # m2 enclosure of via2
+    "via2.5": 85,        # m2 enclosure of via2, one direction
+    # metal 3
+    "m3.1": 300,
+    "m3.2": 300,
+    "m3.3cd": 400,
+    "m3.4": 65,          # m3 enclosure of via2
+    "via3.1": 200,
+    "via3.2": 200,
+    "via3.4": 60,        # m3 enclosure of via3
+    "via3.5": 90,        # m3 enclosure of via3, one direction
+    # metal 4
+    "m4.1": 300,
+    "m4.2": 300,
+    "m4.3": 65,          # m4 enclosure of via3
+}
+
+# Minimum areas in square nanometres.
+AREA = {
+    "li": 56100,
+    "met1": 83000,
+    "met2": 67600,
+    "met3": 240000,
+    "met4": 240000,
+}
+
+# SkyWater publishes no electromigration rule for sky130. These are the
+# open_pdks maintainers' estimates for its aluminium layers, in mA per um of
+# width, and every strap of a primitive is sized by them.
+CURRENT_MA_PER_UM = {
+    "met1": 0.65,
+    "met2": 0.65,
+    "met3": 1.5,
+    "met4": 1.5,
+}
+
+# Cuts of each level: (cut layer, size, spacing, lower enclosure, lower
+# enclosure one direction, upper enclosure, upper enclosure one direction).
+CUTS = {
+    "licon": ("licon", 170, 170, 40, 60, 0, 80),
+    "mcon": ("mcon", 170, 190, 0, 0, 30, 60),
+    "via1": ("via1", 150, 170, 55, 85, 55, 85),
+    "via2": ("via2", 200, 200, 40, 85, 65, 65),
+    "via3": ("via3", 200, 200, 60, 90, 65, 65),
+}
+
+METAL_STACK = ["li", "met1", "met2", "met3", "met4"]
+CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
+
+WIDTH = {
+    "li": RULES["li.1"],
+    "met1": RULES["m1.1"],
+    "met2": RULES["m2.1"],
+    "met3": RULES["m3.1"],
+    "met4": RULES["m4.1"],
+}
+SPACE = {
+    "li": RULES["li.3"],
+    "met1": RULES["m1.2"],
+    "met2": RULES["m2.2"],
+    "met3": RULES["m3.2"],
+    "met4": RULES["m4.2"],
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str            # "n" or "p"
+    min_l: int
+    min_w: int
+    marks: tuple = ()        # threshold and oxide layers drawn over the gate
+    thick: bool = False
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.name}"
+
+    @property
+    def implant(self):
+        return "nsdm" if self.polarity == "n" else "psdm"
+
+    @property
+    def tap_implant(self):
+        return "psdm" if self.polarity == "n" else "nsdm"
+
+
+DEVICES = {
+    "nfet_01v8": Device("nfet_01v8", "n", 150, 420),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", 150, 420, ("lvtn",)),
+    "pfet_01v8": Device("pfet_01v8", "p", 150, 420),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", RULES["poly.1b"], 420, ("lvtn",)),
+    "nfet_03v3_nvt": Device("nfet_03v3_nvt", "n", 500, 420, ("lvtn", "hvi", "lvid"), thick=True),
+}
+
+
+def device(name):
+    try:
+        return DEVICES[name]
+    except KeyError:
+        known = ", ".join(sorted(DEVICES))
+        raise ValueError(f"unknown device {name!r}; sky130A devices drawn here: {known}") from None
+
+
+def um(value):
+    """Micrometres to database units, snapped to the manufacturing grid."""
+    nm = round(value * 1000)
+    if nm % GRID:
+        raise ValueError(f"{value} um is off the {GRID} nm grid")
+    return nm
+
+
+def snap_up(nm):
+    return -(-nm // GRID) * GRID
+
+
+def snap_down(nm):
+    return (nm // GRID) * GRID
