@@ -17,13 +17,13 @@ CELLS = {
 
 def write(generator, params, out):
     """Both views of one cell; nothing is written unless both are drawn."""
-    layout, cell = generator.layout(params)
+    drawn = generator.layout(params)
     text = schematic.spice(generator.schematic_module(params))
     gds = os.path.join(out, "gds", f"{params.name}.gds")
     spice = os.path.join(out, "spice", f"{params.name}.spice")
     os.makedirs(os.path.dirname(gds), exist_ok=True)
     os.makedirs(os.path.dirname(spice), exist_ok=True)
-    layout.write(gds)
+    drawn.layout.write(gds)
     with open(spice, "w") as handle:
         handle.write(text)
     return gds, spice

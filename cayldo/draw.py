@@ -1,8 +1,20 @@
 """Boxes, cut arrays, via stacks, straps and labels on klayout.db cells."""
 
+from dataclasses import dataclass, field
+
 import klayout.db as kdb
 
 from . import tech
+
+
+@dataclass
+class Drawn:
+    """A generated cell and the parts that tests and benches look for."""
+
+    layout: kdb.Layout
+    cell: kdb.Cell
+    gates: dict = field(default_factory=dict)    # role -> gate boxes over diffusion
+    straps: list = field(default_factory=list)   # one per separately cut segment
 
 
 def new_layout():

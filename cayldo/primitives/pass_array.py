@@ -94,11 +94,16 @@ def layout(params):
     xi1 = vout_x0 + spine + EDGE
 
     first_d0 = yi0 + EDGE + vin_bar + BAR_GAP
+    drawn = draw.Drawn(lay, cell)
     rows = []
     for segment in range(params.segments):
         d0 = first_d0 + segment * row_pitch
         rows.append(draw_row(cell, dev, params, array_x0, d0, vin_bar, strap,
                              xi0, xi1, gate_x0, vin_x0, spine, vout_x0))
+        gates = rows[-1]["row"].gates
+        drawn.gates[f"seg{segment}"] = gates[1:-1]
+        drawn.gates.setdefault("dummy", []).extend([gates[0], gates[-1]])
+        drawn.straps.append(rows[-1]["strap"])
     yi1 = rows[-1]["strap"].top + EDGE
 
     spine_y0, spine_y1 = yi0 + EDGE, yi1 - EDGE
@@ -114,7 +119,7 @@ def layout(params):
     draw.label(cell, "met3", "VIN", kdb.Box(vin_x0, spine_y1 - tab, vin_x0 + spine, spine_y1))
     draw.label(cell, "met3", "VOUT", kdb.Box(vout_x0, spine_y1 - tab, vout_x0 + spine, spine_y1))
     draw.label(cell, "met2", "G", kdb.Box(gate_x0, spine_y1 - tab, gate_x0 + GATE_SPINE, spine_y1))
-    return lay, cell
+    return drawn
 
 
 def draw_row(cell, dev, params, x0, d0, vin_bar, strap, xi0, xi1, gate_x0, vin_x0, spine, vout_x0):
