@@ -88,9 +88,15 @@ def sd_contacts(cell, region, metal_w):
     cx = tech.snap_down(cx - size // 2)
     ys = draw.cut_positions(region.bottom + R["licon.5c"], region.top - R["licon.5c"],
                             size, R["licon.2"])
-    for y in ys:
-        draw.box(cell, "licon", cx, y, cx + size, y + size)
-    li = draw.box(cell, "li", cx, ys[0] - R["li.5"], cx + size, ys[-1] + size + R["li.5"])
+    # a licon on p-diff is 585 ohm in the kit's extraction, so a wide region
+    # takes as many contact columns as fit clear of the gates
+    xs = draw.cut_positions(region.left + R["licon.11"], region.right - R["licon.11"],
+                            size, R["licon.2"])
+    for x in xs:
+        for y in ys:
+            draw.box(cell, "licon", x, y, x + size, y + size)
+    draw.box(cell, "li", xs[0], ys[0] - R["li.5"], xs[-1] + size, ys[-1] + size + R["li.5"])
+    li = kdb.Box(cx, ys[0] - R["li.5"], cx + size, ys[-1] + size + R["li.5"])
     mcon = R["ct.1"]
     mys = draw.cut_positions(li.bottom, li.top, mcon, R["ct.2"])
     for y in mys:
