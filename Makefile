@@ -1,0 +1,41 @@
+PYTHON ?= $(shell command -v python3.11 2>/dev/null || ls /root/.pyenv/versions/3.11*/bin/python3.11 2>/dev/null | head -n 1)
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+CONFIGS := prims ldo
+
+.PHONY: all venv build unit signoff report pending test clean
+
+all: build
+
+$(VENV)/ready: requirements.txt
+	@test -n "$(PYTHON)" || { echo "no Python 3.11 found; set PYTHON" >&2; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/ready
+
+build: venv
+	$(PY) -m cayldo.cells $(BUILD)
+
+unit: build
+	$(PY) -m pytest -q tests/unit
+
+# every configuration runs even when one fails; the report tests and the
+# pending list follow, and the target fails at the end if any step failed
+test: unit
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml || status=1; \
+	done; \
+	$(PY) -m pytest -q tests/report || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)
