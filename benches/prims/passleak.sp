@@ -9,5 +9,10 @@ let leak_ua = i(vout) * 1e6
 let leak_na_um = i(vout) * 1e9 / 252
 echo "leak_ua = $&leak_ua"
 echo "leak_na_um = $&leak_na_um"
+* the same device with VOUT held at ground by a discharge switch
+alter vout dc 0
+op
+let leak_off_ua = i(vout) * 1e6
+echo "leak_off_ua = $&leak_off_ua"
 .endc
 .end

@@ -1,0 +1,32 @@
+# CayLdoCells
+
+CayLdoCells is a Python library of SKY130 layout primitives. Each primitive has one generator, which takes one set of parameters and draws the layout with klayout.db and the matching schematic with Hdl21, so the two views cannot drift apart. The library is proven on a capless 1.2 V LDO for a duty-cycled sensor front end on a 1.8 V rail that sags to 1.4 V. A second-order switched-capacitor delta-sigma modulator on the same rail follows in the next release.
+
+## Commands
+
+| Command | What it does |
+| --- | --- |
+| `make` | makes the venv and builds every GDS and SPICE netlist under build/ |
+| `make test` | builds, runs the unit tests, runs `signoff run` on every configuration in full, runs the tests that read the fresh reports, prints signoff/pending, and fails when a configuration fails |
+
+`.ci/run` installs what CI needs and calls `make test`.
+
+## Tools
+
+The project needs these tools on the machine: Python 3.11 (the venv is made from it), `signoff`, Magic, Netgen, ngspice and KLayout, and the sky130A process kit in `$PDK_ROOT`. The venv takes hdl21, sky130-hdl21, vlsirtools, klayout and pytest from PyPI at the versions in requirements.txt. A package that the plan names but PyPI no longer serves is replaced by the nearest one that is, and the change is written here.
+
+`signoff` is the project's sign-off. It judges DRC, LVS, extraction and the specification rows on what `make` has built. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| cayldo/ | the package: `tech.py` (layers and rule values), `draw.py`, `devices.py` (finger stacks, contacts, tap rings), `schematic.py`, `primitives/` (one generator a primitive), `cells.py` (the reference cells) |
+| benches/prims/ | characterisation decks of the primitives |
+| signoff/ | `prims.toml`, `ldo.toml`, copies of the locked limits, `pending` |
+| tests/ | pytest: `unit/` before sign-off, `report/` after it, `cases/` for inputs written here |
+| docs/ | primitive reference and the project's review table |
+
+## Open items
+
+signoff/pending lists every row that fails in a run and every part of the plan that is not built yet. No release is tagged while it holds a row.
