@@ -137,6 +137,10 @@ def gate_bar(cell, gates, y, metal=True):
     height = size + 2 * R["licon.8a"]
     left = min(g.left for g in gates)
     right = max(g.right for g in gates)
+    short = size + 2 * R["licon.8a"] - (right - left)
+    if short > 0:
+        left -= tech.snap_up(short // 2)
+        right += tech.snap_up(short - short // 2)
     for gate in gates:
         draw.box(cell, "poly", gate.left, min(gate.bottom, y), gate.right, max(gate.top, y + height))
     bar = draw.box(cell, "poly", left, y, right, y + height)
