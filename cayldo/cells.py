@@ -5,13 +5,19 @@ import os
 import sys
 
 from . import schematic
-from .primitives import pass_array
+from .primitives import diff_pair, pass_array
 
 CELLS = {
     "pass_array_f7_n36_s6": (pass_array, pass_array.Params(
         name="pass_array_f7_n36_s6", finger_w=7000, fingers=6, segments=6)),
     "pass_array_f5_n8_s2": (pass_array, pass_array.Params(
         name="pass_array_f5_n8_s2", finger_w=5000, fingers=4, segments=2, load_ma=1.0)),
+    "pair_n_w8_l1_abba": (diff_pair, diff_pair.Params(
+        name="pair_n_w8_l1_abba", device="nfet_01v8", w=8000, l=1000, fingers=4,
+        pattern="abba")),
+    "pair_p_w16_l1_abba_baab": (diff_pair, diff_pair.Params(
+        name="pair_p_w16_l1_abba_baab", device="pfet_01v8", w=16000, l=1000, fingers=8,
+        pattern="abba_baab")),
 }
 
 
