@@ -1,6 +1,6 @@
 pfet_01v8 two-row pair, input offset at 10 uA a side
 * ideal tail and drain sources; the offset is the differential gate voltage
-* that balances the drain currents, from a 1 mV step about the balance
+* that balances the drain currents, from 1 mV steps about the common mode
 .param cm = 0.4
 xdut d1 d2 g1 g2 s vdd pair_p_w16_l1_abba_baab
 vdd vdd 0 {vdd}
@@ -10,15 +10,14 @@ vg1 g1 0 {cm}
 vg2 g2 0 {cm}
 itail vdd s 20u
 .control
-op
+dc vg1 0.399 0.401 1m
 let unbalance = i(vd1) - i(vd2)
-alter vg1 dc = 0.401
-op
-let stepped = i(vd1) - i(vd2)
-let gm_diff = (stepped - unbalance) / 1e-3
-let offset_mv = -1000 * unbalance / gm_diff
+let gm_diff = (unbalance[2] - unbalance[0]) / 2e-3
+let offset_mv = -1000 * unbalance[1] / gm_diff
 let gm_us = abs(gm_diff) * 1e6
+let vgs_mv = 1000 * (v(s)[1] - 0.4)
 echo "offset_mv = $&offset_mv"
 echo "gm_us = $&gm_us"
+echo "vgs_mv = $&vgs_mv"
 .endc
 .end
