@@ -1,0 +1,3 @@
++ VIN VOUT G 
+.SUBCKT cell
+.ENDS

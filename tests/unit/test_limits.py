@@ -1,0 +1,80 @@
+from dataclasses import replace
+
+import pytest
+
+from cayldo import cells
+from cayldo.primitives import diff_pair, pass_array
+
+PASS = pass_array.Params(name="pass_limit")
+PAIR = diff_pair.Params(name="pair_limit", device="nfet_01v8", w=8000, l=1000, fingers=4,
+                        pattern="abba", dummies=1)
+
+LIGHT_LOAD = (
+    "pass_array sizes its VOUT straps and spines from the load current alone, with no floor "
+    "at the metal's minimum width or at the size of one via2 bank, so a light positive load "
+    "that check() accepts fails in layout() with 'via2 bank ... holds 0 cuts' instead of drawing"
+)
+
+# (generator, base, changes, words the error must contain)
+PAST = [
+    (pass_array, PASS, {"finger_w": 4990}, "finger width"),
+    (pass_array, PASS, {"l": 345}, r"\bL\b"),
+    (pass_array, PASS, {"fingers": 0}, "finger"),
+    (pass_array, PASS, {"fingers": 3}, "finger"),
+    (pass_array, PASS, {"segments": 0}, "segment"),
+    (pass_array, PASS, {"load_ma": 0.0}, "load"),
+    (pass_array, PASS, {"load_ma": -1.0}, "load"),
+    (pass_array, PASS, {"load_ma": 6.6}, "met1"),
+    (pass_array, PASS, {"device": "nokit"}, "nokit"),
+    (diff_pair, PAIR, {"l": 145}, r"\bL\b"),
+    (diff_pair, PAIR, {"w": 4 * 415}, "finger width"),
+    (diff_pair, PAIR, {"fingers": 0}, "finger"),
+    (diff_pair, PAIR, {"fingers": 5, "w": 5 * 2000}, "odd"),
+    (diff_pair, PAIR, {"fingers": 6, "w": 6 * 2000}, "multiple"),
+    (diff_pair, PAIR, {"fingers": 4, "w": 4 * 2000, "pattern": "abba_baab"}, "multiple"),
+    (diff_pair, PAIR, {"fingers": 12, "w": 12 * 2000, "pattern": "abba_baab"}, "multiple"),
+    (diff_pair, PAIR, {"pattern": "abab"}, "pattern"),
+    (diff_pair, PAIR, {"dummies": 0}, "dumm"),
+    (diff_pair, PAIR, {"device": "nokit"}, "nokit"),
+]
+
+INSIDE = [
+    (pass_array, PASS, {"finger_w": 5000}),
+    (pass_array, PASS, {"l": 350}),
+    (pass_array, PASS, {"fingers": 2, "segments": 6, "load_ma": 2.0}),
+    (pass_array, PASS, {"segments": 1, "load_ma": 1.0}),
+    (pass_array, PASS, {"load_ma": 6.5}),
+    pytest.param(pass_array, PASS, {"load_ma": 0.1},
+                 marks=pytest.mark.xfail(strict=True, raises=ValueError, reason=LIGHT_LOAD)),
+    (diff_pair, PAIR, {"l": 150}),
+    (diff_pair, PAIR, {"w": 4 * 420}),
+    (diff_pair, PAIR, {"fingers": 4, "w": 4 * 2000}),
+    (diff_pair, PAIR, {"fingers": 8, "w": 8 * 2000, "pattern": "abba_baab"}),
+    (diff_pair, PAIR, {"dummies": 1}),
+    (diff_pair, PAIR, {"device": "pfet_01v8"}),
+]
+
+
+def ids(cases):
+    names = []
+    for case in cases:
+        generator, _, changes = (case.values if hasattr(case, "values") else case)[:3]
+        words = [f"{key}={value}" for key, value in changes.items()]
+        names.append("-".join([generator.__name__.rsplit(".", 1)[-1], *words]))
+    return names
+
+
+@pytest.mark.parametrize("generator,base,changes,words", PAST, ids=ids(PAST))
+def test_past_limit_is_refused_and_writes_nothing(generator, base, changes, words, tmp_path):
+    params = replace(base, **changes)
+    with pytest.raises(ValueError, match=words):
+        cells.write(generator, params, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("generator,base,changes", INSIDE, ids=ids(INSIDE))
+def test_inside_limit_draws(generator, base, changes, tmp_path):
+    params = replace(base, **changes)
+    gds, spice = cells.write(generator, params, tmp_path)
+    for path in (gds, spice):
+        assert (tmp_path / path).stat().st_size > 0
