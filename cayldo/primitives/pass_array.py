@@ -66,6 +66,9 @@ BAR_GAP = 200            # diffusion to the VIN bar top
 GATE_BAR_UP = 250        # diffusion top to the gate bar
 EDGE = 400               # ring to spines, spines to the array
 GATE_SPINE = 500
+MIN_BAR = 1400           # VIN bar, room for the dummy gate contacts
+MIN_STRAP = 600          # segment strap, room for a via2 bank two cuts high
+MIN_SPINE = 1000         # met3 spines, room for via banks three cuts wide
 
 
 def layout(params):
@@ -75,9 +78,10 @@ def layout(params):
     strip_ma = 2 * finger_ma
     if width_for(strip_ma, "met1") > STRIP_M1:
         raise ValueError(f"{strip_ma:.2f} mA per region needs more met1 than {STRIP_M1} nm")
-    vin_bar = max(1400, width_for(seg_ma, "met1"))
-    strap = width_for(seg_ma, "met2")
-    spine = width_for(params.load_ma, "met3")
+    # a light load still needs straps and spines that hold their via banks
+    vin_bar = max(MIN_BAR, width_for(seg_ma, "met1"))
+    strap = max(MIN_STRAP, width_for(seg_ma, "met2"))
+    spine = max(MIN_SPINE, width_for(params.load_ma, "met3"))
     row_pitch = params.finger_w + GATE_BAR_UP + 330 + 140 + BAR_GAP + vin_bar + 140
 
     lay = draw.new_layout()

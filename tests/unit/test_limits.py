@@ -9,12 +9,6 @@ PASS = pass_array.Params(name="pass_limit")
 PAIR = diff_pair.Params(name="pair_limit", device="nfet_01v8", w=8000, l=1000, fingers=4,
                         pattern="abba", dummies=1)
 
-LIGHT_LOAD = (
-    "pass_array sizes its VOUT straps and spines from the load current alone, with no floor "
-    "at the metal's minimum width or at the size of one via2 bank, so a light positive load "
-    "that check() accepts fails in layout() with 'via2 bank ... holds 0 cuts' instead of drawing"
-)
-
 # (generator, base, changes, words the error must contain)
 PAST = [
     (pass_array, PASS, {"finger_w": 4990}, "finger width"),
@@ -44,8 +38,7 @@ INSIDE = [
     (pass_array, PASS, {"fingers": 2, "segments": 6, "load_ma": 2.0}),
     (pass_array, PASS, {"segments": 1, "load_ma": 1.0}),
     (pass_array, PASS, {"load_ma": 6.5}),
-    pytest.param(pass_array, PASS, {"load_ma": 0.1},
-                 marks=pytest.mark.xfail(strict=True, raises=ValueError, reason=LIGHT_LOAD)),
+    (pass_array, PASS, {"load_ma": 0.1}),
     (diff_pair, PAIR, {"l": 150}),
     (diff_pair, PAIR, {"w": 4 * 420}),
     (diff_pair, PAIR, {"fingers": 4, "w": 4 * 2000}),
