@@ -25,7 +25,7 @@ The project needs these tools on the machine: Python 3.11 (the venv is made from
 | benches/prims/ | characterisation decks of the primitives |
 | signoff/ | `prims.toml`, `ldo.toml`, copies of the locked limits, `pending` |
 | tests/ | pytest: `unit/` before sign-off, `report/` after it, `cases/` for inputs written here |
-| docs/ | primitive reference and the project's review table |
+| docs/ | primitive reference, the project's review table and the LDO notes |
 
 ## Open items
 

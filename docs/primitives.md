@@ -1,0 +1,87 @@
+# Primitive reference
+
+Every generator takes one frozen parameter object. `layout(params)` draws the cell with klayout.db and returns it with the gate boxes of each device group, and `schematic_module(params)` returns the Hdl21 module with the same ports. `Params.check()` runs first in both, so a parameter past its limit raises a ValueError before anything is drawn or written. Lengths are integers in nm on the 5 nm grid. In the schematic `w` is the total width of a device over all its fingers, `nf` the finger count and `m` the number of parallel devices. Dummy fingers appear in the schematic as devices with drain and source on one net, which LVS drops on both sides.
+
+The figures below come from `make test` on commit 1715aa3 (configuration signoff/prims.toml, extracted netlists with `rc` parasitics), unless a line names another run.
+
+## pass_array
+
+A segmented array of p-channel pass devices. Each segment is one row of fingers sharing diffusion, with one dummy finger at each end whose gate, source and drain sit on VIN. Sources drop on met1 to a VIN bar under the row. Drains rise on met2 to the segment's own strap above the row, and each strap joins the met3 VOUT spine through one via2 bank, so removing that bank cuts the segment. The gates of a row meet on a poly and met1 bar that runs to the met2 gate spine. An n-tap ring on VIN closes the n-well.
+
+| Parameter | Default | Limit |
+| --- | --- | --- |
+| device | pfet_01v8_lvt | a p-channel device of tech.DEVICES |
+| l | 350 | the device minimum (poly.1b gives 0.35 um for pfet_01v8_lvt) |
+| finger_w | 7000 | at least 5000, because narrow fingers of pfet_01v8_lvt leak more for the same width |
+| fingers | 6 | per segment, even and at least 2, so that every row ends on a source beside its dummies |
+| segments | 6 | at least 1 |
+| load_ma | 5.0 | positive, and at most what the met1 over one source or drain region carries |
+
+Metal is sized for `load_ma` by the electromigration estimates in `tech.CURRENT_MA_PER_UM` (met1 and met2 0.65 mA/um, met3 1.5 mA/um). The kit ships no such rule, so these are the open_pdks maintainers' estimates for sky130's aluminium layers. The reference cell carries 5 mA on 3.34 um met3 spines, 0.83 mA a segment on 1.29 um met2 straps and 1.4 um met1 VIN bars, and 0.28 mA in each 0.56 um met1 region strip.
+
+| Port | Layer | Net |
+| --- | --- | --- |
+| VIN | met3 | sources, body, n-well and the dummies |
+| VOUT | met3 | drains of every segment |
+| G | met2 | gates of every active finger |
+
+| Cell | Fingers | Area (um2) | Wiring (fF) |
+| --- | --- | --- | --- |
+| pass_array_f7_n36_s6 | 6 segments of 6 fingers, 7 um | 1150.4 | 252.5 |
+| pass_array_f5_n8_s2 | 2 segments of 4 fingers, 5 um, sized for 1 mA | 214.6 | 47.6 |
+
+### Measured figures
+
+On-resistance is measured with source and body at the corner's supply, the drain 0.2 V below it and the gate at 0.05 V (bench `passarray`). Leakage is measured with the gate on VIN and VOUT held at 1.2 V (bench `passleak`).
+
+| Figure | tt | ss_hot_low | ff_hot_high | Row |
+| --- | --- | --- | --- | --- |
+| R_on x W, reference, extracted (ohm um) | 5270 | 8445 | 5230 | pass_resistance, at most 10000, met |
+| R_on x W, reference, schematic (ohm um) | 4474 | 7621 | 4427 | none |
+| R_on x W, 5 um fingers, extracted (ohm um) | 5201 | 8493 | 5154 | pass_resistance_f5 (stretch), met |
+| leakage into 1.2 V, reference (uA) | | | 19.4 | pass_leakage (stretch), at most 20, met |
+| leakage per width, 7 um fingers (nA/um) | | | 77.0 | pass_leakage_per_um (stretch), at most 80, met |
+| leakage per width, 5 um fingers (nA/um) | | | 83.2 | pass_leakage_per_um_f5 (stretch), at most 80, missed |
+
+The schematic row comes from `signoff sim signoff/prims.toml passarray --schematic` at each corner on the same commit. The difference between the extracted and schematic reference is 3.2 ohm at tt and 3.3 ohm at ss_hot_low, the part of R_on that the straps, vias and contacts add. A hand estimate from the kit's extraction values gives 2.4 ohm: 1.5 ohm from the licons on p-diff (585 ohm each, 40 to a region), 0.5 ohm from the two met3 spines fed from their top ends, and about 0.4 ohm from mcons, via1s, straps, bars and diffusion. That budget is inside the 4 ohm that the dropout budget allows for the path from the VIN pin to the VOUT pin.
+
+The leakage of 19.4 uA at ff_hot_high matches the 19 uA that the plan gives for 252 um of 7 um fingers. With VOUT held at ground instead (a working discharge switch), the same device leaks 47.6 uA at ff_hot_high (figure `leak_off_ua` of bench `passleak`, from `signoff sim signoff/prims.toml passleak --corner ff_hot_high` on commit 1715aa3).
+
+## diff_pair
+
+A common-centroid differential pair. The pattern unit is two fingers of one side around a shared drain, so sources are shared along each row. One-row ABBA needs fingers per side in a multiple of 4, and two rows (ABBA over BAAB) a multiple of 8. Every row ends in dummy fingers whose gates sit on B and whose diffusion sits on S. Gate pads above the diffusion rise on li to two met1 gate tracks, drains drop on met1 to two met2 drain tracks, and sources rise on met2 to the S track. In the two-row pattern the second row is the first mirrored about the S track with A and B exchanged, so the two sides see mirrored wiring. A closed tap ring on B encloses the pair (p-tap for n-channel devices, n-tap in n-well for p-channel ones), and a rectangle on the project marker layer 250/0 covers the matched devices for the guard-ring rule deck.
+
+In the one-row pattern the wiring is not fully symmetric. Side A has the nearer gate and drain tracks, so its li gate stubs and met1 drain straps are shorter than those of side B, and only side B's stubs cross the other side's tracks. Side A's outer units border the dummies, while side B's units border each other.
+
+| Parameter | Default | Limit |
+| --- | --- | --- |
+| device | nfet_01v8 | any device of tech.DEVICES |
+| w | 8000 | one side, all fingers, a whole number of grid steps per finger |
+| l | 1000 | the device minimum |
+| fingers | 4 | per side, even, a multiple of 4 (abba) or 8 (abba_baab) |
+| pattern | abba | abba or abba_baab |
+| dummies | 1 | at each end of every row, at least 1 |
+
+| Port | Net |
+| --- | --- |
+| D1, G1 | drain and gate of side A |
+| D2, G2 | drain and gate of side B |
+| S | common source and the dummies' diffusion |
+| B | body, tap ring and the dummies' gates |
+
+| Cell | Devices | Area (um2) | Wiring (fF) |
+| --- | --- | --- | --- |
+| pair_n_w8_l1_abba | nfet_01v8, 8 um / 1 um a side, 4 fingers, one row | 139.1 | 14.8 |
+| pair_p_w16_l1_abba_baab | pfet_01v8, 16 um / 1 um a side, 8 fingers, two rows | 279.2 | 71.3 |
+
+### Measured figures
+
+The offset benches (`pairoffset_n`, `pairoffset_p`) hold both drains with ideal sources, feed 20 uA from an ideal tail and take the offset as the differential gate voltage that balances the drain currents, from 1 mV steps about the common mode (0.7 V for the n-channel pair, 0.4 V for the p-channel pair).
+
+| Figure | pair_n_w8_l1_abba | pair_p_w16_l1_abba_baab | Row |
+| --- | --- | --- | --- |
+| offset sigma, 30 mismatch samples at tt (mV) | 2.09 | 2.10 | pair_*_offset_sigma (stretch), at most 3, met |
+| offset without mismatch, every corner (mV) | -0.056 | below 1e-8 | pair_*_offset_layout (stretch), within 0.1, met |
+| gm at 10 uA a side, tt, from `signoff sim` (uS) | 156 | 124 | none |
+
+The offset without mismatch is what the wiring alone causes. It is zero for the mirrored two-row pattern and -0.056 mV for the one-row pattern, whose wiring is not symmetric. The gm of the n-channel pair is below both the strong-inversion estimate of 208 uS (sqrt(2 x 270 uA/V2 x 8 x 10 uA)) and the weak-inversion limit of 297 uS (10 uA over 1.3 x 25.9 mV), as expected in moderate inversion with mobility loss, and within a factor of 1.4 of the nearer one. The sigma of 2.09 mV corresponds to a threshold matching coefficient of 5.9 mV um for nfet_01v8 at 8 um2.
