@@ -1,13 +1,7 @@
-"""Common-centroid differential pair.
+"""Common-centroid differential pair in ABBA rows of two-finger units.
 
-The pattern unit is two fingers of one side around a shared drain (S G D G
-S), so sources are shared along each row. Rows hold the units in the order
-ABBA, repeated, with dummy fingers at both ends. Gate pads sit above the
-diffusion and rise on li to two met1 gate tracks, drains drop on met1 to two
-met2 drain tracks below, and sources rise on met2 to the S track above the
-gate tracks. The two-row pattern places a second row, mirrored about the S
-track with A and B exchanged, so that the rows share that track. A tap ring
-on B encloses the pair.
+The two-row pattern mirrors its second row about the shared S track with A
+and B exchanged, so that both sides see the same wiring.
 """
 
 from dataclasses import dataclass

@@ -1,12 +1,4 @@
-"""Segmented pass-device array.
-
-One row of fingers per segment, a dummy finger at each end of every row.
-Sources sit on a met1 VIN bar under each row, drains rise on met2 to the
-segment's own strap above the row, and each strap joins the met3 VOUT spine
-through one via2 bank, so cutting that bank removes the segment. The gates
-of each row meet on a poly and met1 bar that runs to the met2 gate spine on
-the left. An n-tap ring on VIN closes the n-well.
-"""
+"""Segmented pass-device array, one row of fingers a segment, each segment cut at its own via2 bank."""
 
 import math
 from dataclasses import dataclass
@@ -137,9 +129,9 @@ def draw_row(cell, dev, params, x0, d0, vin_bar, strap, xi0, xi1, gate_x0, vin_x
     dummies = [row.gates[0], row.gates[-1]]
     active = row.gates[1:-1]
     for gate in dummies:
-        devices.poly_pad(cell, gate, bar_top, up=False)
-        pad = kdb.Box(gate.center().x - 85, bar_top - 250, gate.center().x + 85, bar_top - 80)
-        draw.put(cell, "mcon", kdb.Box(pad.left, pad.bottom, pad.right, pad.bottom + 170))
+        pad = devices.poly_pad(cell, gate, bar_top, up=False)
+        mcon_y = pad.bottom + R["licon.8a"]
+        draw.box(cell, "mcon", pad.left, mcon_y, pad.left + R["ct.1"], mcon_y + R["ct.1"])
 
     # regions 0 and last lie outside the dummies; regions 1, 3, ... are sources
     for index, metal in enumerate(row.metal):

@@ -35,6 +35,7 @@ PAST = [
 INSIDE = [
     (pass_array, PASS, {"finger_w": 5000}),
     (pass_array, PASS, {"l": 350}),
+    (pass_array, PASS, {"l": 355}),
     (pass_array, PASS, {"fingers": 2, "segments": 6, "load_ma": 2.0}),
     (pass_array, PASS, {"segments": 1, "load_ma": 1.0}),
     (pass_array, PASS, {"load_ma": 6.5}),
