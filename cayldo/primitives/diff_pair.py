@@ -239,25 +239,21 @@ def join_rows(cell, tracks, length):
             drain_x = gate_x + JOIN_W + JOIN_GAP
 
         gate_tracks = [lower[("G", side)], upper[("G", side)]]
-        column = kdb.Box(gate_x, min(t.bottom for t in gate_tracks), gate_x + JOIN_W,
-                         max(t.top for t in gate_tracks))
-        draw.put(cell, "met2", column)
-        for track in gate_tracks:
-            draw.box(cell, "met1", min(track.left, gate_x), track.bottom,
-                     max(track.right, gate_x + JOIN_W), track.top)
-            draw.via_stack(cell, kdb.Box(gate_x, track.bottom, gate_x + JOIN_W, track.top),
-                           "met1", "met2")
-        ports[f"G{number}"] = ("met2", column)
-
+        ports[f"G{number}"] = ("met2", track_column(cell, gate_x, gate_tracks, "met1"))
         drain_tracks = [lower[("D", side)], upper[("D", side)]]
-        column = kdb.Box(drain_x, min(t.bottom for t in drain_tracks), drain_x + JOIN_W,
-                         max(t.top for t in drain_tracks))
-        draw.put(cell, "met2", column)
-        for track in drain_tracks:
-            draw.box(cell, "met2", min(track.left, drain_x), track.bottom,
-                     max(track.right, drain_x + JOIN_W), track.top)
-        ports[f"D{number}"] = ("met2", column)
+        ports[f"D{number}"] = ("met2", track_column(cell, drain_x, drain_tracks, "met2"))
     return ports
+
+
+def track_column(cell, x, tracks, metal):
+    """A met2 column at x joining tracks on metal, with via1 banks where they are met1."""
+    column = kdb.Box(x, min(t.bottom for t in tracks), x + JOIN_W, max(t.top for t in tracks))
+    draw.put(cell, "met2", column)
+    for track in tracks:
+        draw.box(cell, metal, min(track.left, x), track.bottom, max(track.right, x + JOIN_W), track.top)
+        if metal == "met1":
+            draw.via_stack(cell, kdb.Box(x, track.bottom, x + JOIN_W, track.top), "met1", "met2")
+    return column
 
 
 def schematic_module(params):
