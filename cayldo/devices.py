@@ -176,8 +176,7 @@ def tap_ring(cell, kind, inner, width=RING_WIDTH):
     """A closed tap ring whose inside edge is the box inner.
 
     Tap, implant, licon, li, mcon and met1 all run closed around the box.
-    The caller draws the n-well of an n-tap ring, which must enclose the tap
-    by difftap.10.
+    An n-tap ring also gets an n-well over itself and everything inside it.
     """
     if kind not in ("n", "p"):
         raise ValueError(f"ring kind {kind!r} is neither 'n' nor 'p'")
@@ -218,8 +217,6 @@ def tap_ring(cell, kind, inner, width=RING_WIDTH):
         for xb in (outer.left + inset, inner.right + inset):
             for y in draw.cut_positions(low, high, size, space):
                 draw.box(cell, cut, xb, y, xb + size, y + size)
+    if kind == "n":
+        draw.put(cell, "nwell", draw.grow(outer, R["difftap.10"]))
     return Ring(kind, outer, inner, outer)
-
-
-def nwell_over(cell, region, enclosure=R["difftap.8"]):
-    return draw.put(cell, "nwell", draw.grow(region, enclosure))

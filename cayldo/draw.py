@@ -102,16 +102,3 @@ def label(cell, metal, text, shape):
     put(cell, pin_layer, shape)
     centre = shape.center()
     cell.shapes(layer(cell, text_layer)).insert(kdb.Text(text, kdb.Trans(centre.x, centre.y)))
-
-
-def bbox_of(cell, names):
-    region = kdb.Box()
-    for name in names:
-        region += cell.bbox_per_layer(layer(cell, name))
-    return region
-
-
-def area_nm2(cell, name):
-    region = kdb.Region(cell.begin_shapes_rec(layer(cell, name)))
-    region.merge()
-    return region.area()

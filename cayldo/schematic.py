@@ -12,7 +12,6 @@ from decimal import Decimal
 import hdl21 as h
 import sky130_hdl21
 
-from . import tech
 
 
 @h.paramclass
@@ -48,5 +47,3 @@ def spice(module):
     h.netlist(module, out, fmt="spice")
     return out.getvalue()
 
-
-__all__ = ["mos", "mos_module", "spice", "tech"]

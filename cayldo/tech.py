@@ -103,7 +103,6 @@ RULES = {
     "li.1": 170,
     "li.3": 170,
     "li.5": 80,          # li enclosure of licon, one direction
-    "li.6": 56100,       # li area, nm2 / 1000 (square um times 1e6 below)
     "ct.1": 170,         # mcon size
     "ct.2": 190,         # mcon spacing
     # metal 1
@@ -112,7 +111,6 @@ RULES = {
     "m1.3ab": 280,       # spacing to m1 wider than 3 um
     "m1.4": 30,          # m1 enclosure of mcon
     "m1.5": 60,          # m1 enclosure of mcon, one direction
-    "m1.6": 83000,       # m1 area in nm2 / 1000
     "via.1a": 150,
     "via.2": 170,
     "via.4a": 55,        # m1 enclosure of via
@@ -142,15 +140,6 @@ RULES = {
     "m4.3": 65,          # m4 enclosure of via3
 }
 
-# Minimum areas in square nanometres.
-AREA = {
-    "li": 56100,
-    "met1": 83000,
-    "met2": 67600,
-    "met3": 240000,
-    "met4": 240000,
-}
-
 # SkyWater publishes no electromigration rule for sky130. These are the
 # open_pdks maintainers' estimates for its aluminium layers, in mA per um of
 # width, and every strap of a primitive is sized by them.
@@ -173,22 +162,6 @@ CUTS = {
 
 METAL_STACK = ["li", "met1", "met2", "met3", "met4"]
 CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
-
-WIDTH = {
-    "li": RULES["li.1"],
-    "met1": RULES["m1.1"],
-    "met2": RULES["m2.1"],
-    "met3": RULES["m3.1"],
-    "met4": RULES["m4.1"],
-}
-SPACE = {
-    "li": RULES["li.3"],
-    "met1": RULES["m1.2"],
-    "met2": RULES["m2.2"],
-    "met3": RULES["m3.2"],
-    "met4": RULES["m4.2"],
-}
-
 
 @dataclass(frozen=True)
 class Device:
@@ -227,14 +200,6 @@ def device(name):
     except KeyError:
         known = ", ".join(sorted(DEVICES))
         raise ValueError(f"unknown device {name!r}; sky130A devices drawn here: {known}") from None
-
-
-def um(value):
-    """Micrometres to database units, snapped to the manufacturing grid."""
-    nm = round(value * 1000)
-    if nm % GRID:
-        raise ValueError(f"{value} um is off the {GRID} nm grid")
-    return nm
 
 
 def snap_up(nm):

@@ -130,13 +130,11 @@ def layout(params):
         tracks.append({(kind, side_of[role]): trans * shape
                        for (kind, role), shape in local["tracks"].items()})
 
-    # ring and well
+    # tap ring, with its n-well for p-channel pairs
     bottom = -FAR_DRAIN - TRACK_M2 - RING_GAP
     top = (2 * s_centre - bottom) if two else fw + S_TRACK + TRACK_M2 + RING_GAP
     inner = kdb.Box(ring_x0, bottom, ring_x1, top)
     ring = devices.tap_ring(cell, "p" if dev.polarity == "n" else "n", inner)
-    if dev.polarity == "p":
-        draw.put(cell, "nwell", draw.grow(ring.outer, R["difftap.10"]))
 
     rows = [trans * local["diff"] for trans in placements]
     group = draw.grow(rows[0] + rows[-1], R["nsd.5a"])

@@ -108,8 +108,7 @@ def layout(params):
     vout_spine = draw.box(cell, "met3", vout_x0, spine_y0, vout_x0 + spine, spine_y1)
 
     inner = kdb.Box(xi0, yi0, xi1, yi1)
-    ring = devices.tap_ring(cell, "n", inner)
-    draw.put(cell, "nwell", draw.grow(ring.outer, R["difftap.10"]))
+    devices.tap_ring(cell, "n", inner)
 
     tab = 1000
     draw.label(cell, "met3", "VIN", kdb.Box(vin_x0, spine_y1 - tab, vin_x0 + spine, spine_y1))
@@ -172,8 +171,3 @@ def schematic_module(params):
             module.add(dummy(d=module.VIN, g=module.VIN, s=module.VIN, b=module.VIN),
                        name=f"dummy{segment}{end}")
     return module
-
-
-def gate_area_um2(params):
-    """Drawn gate area of the active fingers, the figure LVS checks against W x L."""
-    return params.total_w * params.l / 1e6
