@@ -12,4 +12,4 @@ A working switch that holds VOUT at ground leaves 47.6 uA of pass leakage flowin
 
 The corner ss_cold_low (ss, 1.4 V, -40 C, high passives) runs in signoff/ldo.toml from the start. The design study runs the crossings at schematic level in steps 3a and 3b, before the topology is chosen, and again after extraction. At ss and -40 C the gate-source voltage of the reference pairs at 10 uA a side is 721 mV (nfet_01v8, 8 um / 1 um) and 1164 mV (pfet_01v8, 16 um / 1 um), so an input pair at 0.6 V needs low-threshold or native devices, wider devices in weak inversion, or a level shift.
 
-The figures come from the benches passfloat, passleak, pairoffset_n and pairoffset_p, run with `signoff sim signoff/prims.toml` on commit 1715aa3.
+The figures come from the benches passfloat, passleak, pairoffset_n and pairoffset_p, run with `signoff sim signoff/prims.toml` on commit a957842.

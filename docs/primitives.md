@@ -2,7 +2,7 @@
 
 Every generator takes one frozen parameter object. `layout(params)` draws the cell with klayout.db and returns it with the gate boxes of each device group, and `schematic_module(params)` returns the Hdl21 module with the same ports. `Params.check()` runs first in both, so a parameter past its limit raises a ValueError before anything is drawn or written. Lengths are integers in nm on the 5 nm grid. In the schematic `w` is the total width of a device over all its fingers, `nf` the finger count and `m` the number of parallel devices. Dummy fingers appear in the schematic as devices with drain and source on one net, which LVS drops on both sides.
 
-The figures below come from `make test` on commit 1715aa3 (configuration signoff/prims.toml, extracted netlists with `rc` parasitics), unless a line names another run.
+The figures below come from `make test` on commit a957842 (configuration signoff/prims.toml, extracted netlists with `rc` parasitics), unless a line names another run.
 
 ## pass_array
 
@@ -45,7 +45,7 @@ On-resistance is measured with source and body at the corner's supply, the drain
 
 The schematic row comes from `signoff sim signoff/prims.toml passarray --schematic` at each corner on the same commit. The difference between the extracted and schematic reference is 3.2 ohm at tt and 3.3 ohm at ss_hot_low, the part of R_on that the straps, vias and contacts add. A hand estimate from the kit's extraction values gives 2.4 ohm: 1.5 ohm from the licons on p-diff (585 ohm each, 40 to a region), 0.5 ohm from the two met3 spines fed from their top ends, and about 0.4 ohm from mcons, via1s, straps, bars and diffusion. That budget is inside the 4 ohm that the dropout budget allows for the path from the VIN pin to the VOUT pin.
 
-The leakage of 19.4 uA at ff_hot_high matches the 19 uA that the plan gives for 252 um of 7 um fingers. With VOUT held at ground instead (a working discharge switch), the same device leaks 47.6 uA at ff_hot_high (figure `leak_off_ua` of bench `passleak`, from `signoff sim signoff/prims.toml passleak --corner ff_hot_high` on commit 1715aa3).
+The leakage of 19.4 uA at ff_hot_high matches the 19 uA that the plan gives for 252 um of 7 um fingers. With VOUT held at ground instead (a working discharge switch), the same device leaks 47.6 uA at ff_hot_high (figure `leak_off_ua` of bench `passleak`, from `signoff sim signoff/prims.toml passleak --corner ff_hot_high` on commit a957842).
 
 ## diff_pair
 

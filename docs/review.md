@@ -26,6 +26,6 @@ Both cases held for the plan. Neither could be fixed in the LDO itself yet, beca
 | Case | What was run | Result | State |
 | --- | --- | --- | --- |
 | 1. The shutdown row passes when VOUT is not discharged | bench `passfloat`: pass_array_f7_n36_s6 with its gate on VIN, VOUT on a 2 Mohm divider and 100 pF, at ff_hot_high | VOUT floats to 1.79 V while VIN draws 0.90 uA, inside the 1 uA shutdown_current row. With VOUT held at ground the same device draws 47.6 uA (bench `passleak`), so a working discharge switch misses that row by far | not built yet: signoff/ldo.toml adds the binding row shutdown_vout (VOUT with EN low and no load, at most 50 mV at every corner), open in pending until the shutdown bench prints it |
-| 2. Cold operation is first simulated after the layout is finished | bench `pairoffset_n` and `pairoffset_p` at ss, 1.4 V, 10 uA a side, 85 C against -40 C (`signoff sim ... --at temp=-40`) | the gate-source voltage of the pair_n_w8_l1_abba side rises from 667 to 721 mV, and that of the pair_p_w16_l1_abba_baab side from 1016 to 1164 mV. With inputs at 0.6 V, neither pair fits as drawn at that current: an n-channel pair needs a lower threshold or a wider device, and a p-channel pair its source at 1.76 V on a 1.4 V rail | not built yet: signoff/ldo.toml runs the corner ss_cold_low (ss, 1.4 V, -40 C, high passives) from the start; the schematic-level crossings before the topology choice stand in pending as study:crossings_schematic |
+| 2. Cold operation is first simulated after the layout is finished | bench `pairoffset_n` and `pairoffset_p` at ss, 1.4 V, 10 uA a side, 85 C against -40 C (`signoff sim ... --at temp=-40`) | the gate-source voltage of the pair_n_w8_l1_abba side rises from 667 to 721 mV, and that of the pair_p_w16_l1_abba_baab side, whose body sits on the rail, from 1016 to 1164 mV. With inputs at 0.6 V, neither pair fits as drawn at that current: an n-channel pair needs a lower threshold or a wider device, and a p-channel pair its source at 1.76 V on a 1.4 V rail | not built yet: signoff/ldo.toml runs the corner ss_cold_low (ss, 1.4 V, -40 C, high passives) from the start; the schematic-level crossings before the topology choice stand in pending as study:crossings_schematic |
 
-Both runs were made with `signoff sim signoff/prims.toml` on commit 1715aa3.
+Both runs were made with `signoff sim signoff/prims.toml` on commit a957842.
