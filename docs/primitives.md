@@ -73,7 +73,7 @@ In the one-row pattern the wiring is not fully symmetric. Side A has the nearer 
 | --- | --- | --- | --- |
 | pair_n_w8_l1_abba | nfet_01v8, 8 um / 1 um a side, 4 fingers, one row | 139.1 | 14.8 |
 | pair_p_w16_l1_abba_baab | pfet_01v8, 16 um / 1 um a side, 8 fingers, two rows | 279.2 | 71.3 |
-| pair_nvt_w8_l1_abba | nfet_03v3_nvt, 8 um / 1 um a side, 4 fingers, one row (from `make test` on commit 09b7958) | 139.1 | 14.8 |
+| pair_nvt_w8_l1_abba | nfet_03v3_nvt, 8 um / 1 um a side, 4 fingers, one row | 139.1 | 14.8 |
 
 ### Measured figures
 
