@@ -82,7 +82,7 @@ def mos_row(cell, device, finger_w, l, fingers, x0, y0, sd, metal_w, ext_bottom,
 
 
 def sd_contacts(cell, region, metal_w):
-    """Contact column, li and met1 over one source or drain region."""
+    """Contact columns, li and met1 over one source or drain region."""
     size = R["licon.1"]
     cx = (region.left + region.right) // 2
     cx = tech.snap_down(cx - size // 2)
@@ -95,8 +95,7 @@ def sd_contacts(cell, region, metal_w):
     for x in xs:
         for y in ys:
             draw.box(cell, "licon", x, y, x + size, y + size)
-    draw.box(cell, "li", xs[0], ys[0] - R["li.5"], xs[-1] + size, ys[-1] + size + R["li.5"])
-    li = kdb.Box(cx, ys[0] - R["li.5"], cx + size, ys[-1] + size + R["li.5"])
+    li = draw.box(cell, "li", xs[0], ys[0] - R["li.5"], xs[-1] + size, ys[-1] + size + R["li.5"])
     mcon = R["ct.1"]
     mys = draw.cut_positions(li.bottom, li.top, mcon, R["ct.2"])
     for y in mys:

@@ -172,3 +172,27 @@ def load(name, root=ROOT):
             raise ReportError(f"{path} is older than {newest}; run signoff again")
     corners, rows = configuration(name, root)
     return Report(name, data, values, corners, rows)
+
+
+def locked_row(name, row, root=ROOT):
+    """One spec row of the locked signoff/NAME.limits.toml."""
+    path = Path(root) / "signoff" / f"{name}.limits.toml"
+    try:
+        with open(path, "rb") as handle:
+            rows = [item for item in tomllib.load(handle).get("spec", []) if item.get("name") == row]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"locked limits {path} can't be read: {error}") from None
+    if len(rows) != 1:
+        raise ReportError(f"{path} holds {len(rows)} rows named {row}, not one")
+    return rows[0]
+
+
+def judge(name, row, corners, root=ROOT):
+    """Worst value of a locked row at the corners of a fresh report; raises when any is past its limit."""
+    limit = locked_row(name, row, root)
+    loaded = load(name, root)
+    if loaded.unit(row) != limit.get("unit"):
+        raise ReportError(f"row {row} is reported in {loaded.unit(row)}, locked in {limit.get('unit')}")
+    values = loaded.value_at(row, corners)
+    return worst([value for found in values.values() for value in found],
+                 minimum=limit.get("min"), maximum=limit.get("max"))

@@ -13,7 +13,6 @@ import hdl21 as h
 import sky130_hdl21
 
 
-
 @h.paramclass
 class MosDrawn:
     w = h.Param(dtype=h.Scalar, desc="total width of all fingers, um")
@@ -46,4 +45,3 @@ def spice(module):
     out = io.StringIO()
     h.netlist(module, out, fmt="spice")
     return out.getvalue()
-

@@ -163,6 +163,7 @@ CUTS = {
 METAL_STACK = ["li", "met1", "met2", "met3", "met4"]
 CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
 
+
 @dataclass(frozen=True)
 class Device:
     name: str

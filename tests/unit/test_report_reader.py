@@ -38,12 +38,7 @@ def assemble(case, root):
 
 def judge(root):
     """What tests/report asks of prims: pass_resistance at every corner, within its locked limit."""
-    loaded = report.load("prims", root)
-    with open(root / "signoff" / "prims.limits.toml", "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
-    values = loaded.value_at(ROW, ["tt", "ss_hot_low", "ff_hot_high"])
-    return report.worst([value for found in values.values() for value in found],
-                        maximum=rows[ROW]["max"])
+    return report.judge("prims", ROW, ["tt", "ss_hot_low", "ff_hot_high"], root)
 
 
 def test_good_report_is_read(tmp_path):
@@ -105,3 +100,15 @@ def test_a_missing_configuration_fails(tmp_path):
     (root / "signoff" / "prims.limits.toml").unlink()
     with pytest.raises(report.ReportError, match="can't be read"):
         report.load("prims", root)
+    with pytest.raises(report.ReportError, match="can't be read"):
+        judge(root)
+
+
+def test_a_unit_unlike_the_locked_one_fails(tmp_path):
+    root = assemble("good", tmp_path)
+    table = root / "build" / "signoff" / "prims" / "spec" / "values.csv"
+    stamp = table.stat().st_mtime_ns
+    table.write_text(table.read_text().replace("ohm um", "ohm"))
+    os.utime(table, ns=(stamp, stamp))
+    with pytest.raises(report.ReportError, match="locked in ohm um"):
+        judge(root)
