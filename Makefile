@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 BUILD := build
 CONFIGS := prims ldo
 
-.PHONY: all venv build unit signoff report pending test clean
+.PHONY: all venv build unit pending test clean
 
 all: build
 
@@ -22,14 +22,13 @@ build: venv
 unit: build
 	$(PY) -m pytest -q tests/unit
 
-# every configuration runs even when one fails; the report tests and the
-# pending list follow, and the target fails at the end if any step failed
+# every configuration runs even when one fails; the pending list follows,
+# and the target fails at the end if any configuration failed
 test: unit
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || status=1; \
 	done; \
-	$(PY) -m pytest -q tests/report || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

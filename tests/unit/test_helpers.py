@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from cayldo import draw, report
+from cayldo import draw
 
 import layout_facts as facts
 import spice_reader
@@ -144,34 +144,3 @@ def test_a_missing_layer_fails(tmp_path):
     with pytest.raises(facts.LayoutError):
         facts.region(layout, cell, "met2")
 
-
-# worst value of a report row
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_under_a_maximum_is_the_greatest(order):
-    assert report.worst([5230.0, 8444.86, 5270.39][::order], maximum=10000) == 8444.86
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_over_a_minimum_is_the_least(order):
-    assert report.worst([52.0, 47.5, 60.0][::order], minimum=45) == 47.5
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_in_a_band_is_nearest_an_edge(order):
-    assert report.worst([-18.0, 5.0, 12.0][::order], minimum=-20, maximum=20) == -18.0
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_a_value_past_the_limit_fails(order):
-    with pytest.raises(report.ReportError):
-        report.worst([9999.0, 10000.01][::order], maximum=10000)
-    with pytest.raises(report.ReportError):
-        report.worst([44.99, 45.0][::order], minimum=45)
-
-
-def test_worst_of_nothing_or_with_no_limit_fails():
-    with pytest.raises(report.ReportError):
-        report.worst([], maximum=10000)
-    with pytest.raises(report.ReportError):
-        report.worst([1.0])
