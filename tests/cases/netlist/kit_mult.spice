@@ -1,0 +1,12 @@
+* mult=2 on a kit device, which ngspice ignores
+
+.SUBCKT cell
++ VIN VOUT G 
+* No parameters
+
+xseg0
++ VOUT G VIN VIN 
++ sky130_fd_pr__pfet_01v8_lvt
++ w='20' l='0.35' nf='4' mult='2' 
+
+.ENDS

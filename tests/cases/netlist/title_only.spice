@@ -1,0 +1,1 @@
+* Anonymous `circuit.Package`

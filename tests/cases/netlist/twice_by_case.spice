@@ -1,0 +1,23 @@
+* one subcircuit defined twice in different case
+
+.SUBCKT Inner
++ d g s b 
+* No parameters
+
+xx
++ d g s b 
++ sky130_fd_pr__nfet_01v8
++ w='8' l='1' nf='4' m='1' 
+
+.ENDS
+
+.SUBCKT INNER
++ d g s b 
+* No parameters
+
+xx
++ d g s b 
++ sky130_fd_pr__nfet_01v8
++ w='8' l='1' nf='4' m='2' 
+
+.ENDS
