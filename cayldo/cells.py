@@ -18,8 +18,8 @@ CELLS = {
     "pair_p_w16_l1_abba_baab": (diff_pair, diff_pair.Params(
         name="pair_p_w16_l1_abba_baab", device="pfet_01v8", w=16000, l=1000, fingers=8,
         pattern="abba_baab")),
-    "pair_nvt_w8_l1_abba": (diff_pair, diff_pair.Params(
-        name="pair_nvt_w8_l1_abba", device="nfet_03v3_nvt", w=8000, l=1000, fingers=4,
+    "pair_nvt_w8_l0p9_abba": (diff_pair, diff_pair.Params(
+        name="pair_nvt_w8_l0p9_abba", device="nfet_03v3_nvt", w=8000, l=900, fingers=4,
         pattern="abba")),
 }
 

@@ -38,10 +38,18 @@ def check_finger(device, finger_w, l):
     if l < device.min_l:
         raise ValueError(
             f"L {l / 1000:.3f} um is under the {device.name} minimum of {device.min_l / 1000:.3f} um")
+    if l > device.max_l:
+        raise ValueError(
+            f"L {l / 1000:.3f} um is over {device.max_l / 1000:.3f} um, the longest gate that the "
+            f"{device.name} models cover")
     if finger_w < device.min_w:
         raise ValueError(
             f"finger width {finger_w / 1000:.3f} um is under the {device.name} minimum "
             f"of {device.min_w / 1000:.3f} um")
+    if finger_w > device.max_w:
+        raise ValueError(
+            f"finger width {finger_w / 1000:.3f} um is over {device.max_w / 1000:.3f} um, the widest "
+            f"finger that the {device.name} models cover")
     if finger_w % tech.GRID or l % tech.GRID:
         raise ValueError("finger width and L must lie on the 5 nm grid")
 

@@ -164,6 +164,9 @@ METAL_STACK = ["li", "met1", "met2", "met3", "met4"]
 CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
 
 
+# The length and finger-width limits are the edges of the model bins in the
+# kit's continuous models (libs.tech/combined/continuous/models_fet.spice),
+# because ngspice finds no model for a size outside them.
 @dataclass(frozen=True)
 class Device:
     name: str
@@ -172,6 +175,8 @@ class Device:
     min_w: int
     marks: tuple = ()        # threshold and oxide layers drawn over the gate
     thick: bool = False
+    max_l: int = 20200
+    max_w: int = 1010000     # one finger
 
     @property
     def model(self):
@@ -191,7 +196,9 @@ DEVICES = {
     "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", 150, 420, ("lvtn",)),
     "pfet_01v8": Device("pfet_01v8", "p", 150, 420),
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", RULES["poly.1b"], 420, ("lvtn",)),
-    "nfet_03v3_nvt": Device("nfet_03v3_nvt", "n", 500, 420, ("lvtn", "hvi", "lvid"), thick=True),
+    # the models end at L 0.908 um, so 0.905 um is the longest gate on the grid
+    "nfet_03v3_nvt": Device("nfet_03v3_nvt", "n", 500, 420, ("lvtn", "hvi", "lvid"), thick=True,
+                            max_l=905, max_w=101000),
 }
 
 

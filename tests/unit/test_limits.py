@@ -30,6 +30,12 @@ PAST = [
     (diff_pair, PAIR, {"pattern": "abab"}, "pattern"),
     (diff_pair, PAIR, {"dummies": 0}, "dumm"),
     (diff_pair, PAIR, {"device": "nokit"}, "nokit"),
+    (diff_pair, PAIR, {"l": 20205}, r"\bL\b.*models"),
+    (diff_pair, PAIR, {"w": 4 * 1010005}, "finger width.*models"),
+    (diff_pair, PAIR, {"device": "nfet_03v3_nvt", "l": 495}, r"\bL\b"),
+    (diff_pair, PAIR, {"device": "nfet_03v3_nvt", "l": 910}, r"\bL\b.*models"),
+    (diff_pair, PAIR, {"device": "nfet_03v3_nvt", "w": 4 * 101005, "l": 900}, "finger width.*models"),
+    (pass_array, PASS, {"l": 20205}, r"\bL\b.*models"),
 ]
 
 INSIDE = [
@@ -46,6 +52,10 @@ INSIDE = [
     (diff_pair, PAIR, {"fingers": 8, "w": 8 * 2000, "pattern": "abba_baab"}),
     (diff_pair, PAIR, {"dummies": 1}),
     (diff_pair, PAIR, {"device": "pfet_01v8"}),
+    (diff_pair, PAIR, {"l": 20200}),
+    (diff_pair, PAIR, {"device": "nfet_03v3_nvt", "l": 500}),
+    (diff_pair, PAIR, {"device": "nfet_03v3_nvt", "l": 905}),
+    (diff_pair, PAIR, {"device": "nfet_03v3_nvt", "w": 4 * 101000, "l": 905}),
 ]
 
 
