@@ -1,4 +1,4 @@
-"""The reference cells that signoff/prims.toml judges, and their build."""
+"""The reference cells that signoff/prims.toml signs off, and their build."""
 
 import argparse
 import os

@@ -1,0 +1,136 @@
+Design review
+=============
+
+This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs and reading turned up since (F1 to F6). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
+
+A finding is high when it would let a binding row of the specification fail or give a wrong sign-off verdict, medium when it makes a stretch row fail or a figure or check mislead without a binding row failing, and low when it costs area, time or clarity but leaves every figure right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - signoff/prims.toml had no binding row. A scratch analog configuration with only stretch rows ended "no binding row is measured by a bench", SIGNOFF FAIL.
+     - high
+     - The locked prims.limits.toml holds three binding rows (pass_resistance, mirror_ratio, mim_ratio).
+     - ``signoff run signoff/prims.toml`` in every ``make test``. pass_resistance is met at every corner. mirror_ratio and mim_ratio stand in signoff/pending until step 2.
+   * - R2
+     - The schematic wrote ``w`` per finger and could write ``mult``. In ngspice, pfet_01v8_lvt at L 0.35 um, ``w=2 nf=2`` gives the current of ``w=2 nf=1``, and ``mult=4`` gives one device where ``m=4`` gives four, so a 50-finger segment would simulate 50 times too narrow.
+     - high
+     - ``w`` is finger width times ``nf``, ``m`` counts kit devices, ``mult`` is never written, and an instance of a project subcircuit is repeated rather than given ``m``.
+     - LVS with sizes on every reference cell in signoff/prims.toml. tests/unit/test_schematic.py ``test_mult_is_never_written``. tests/unit/test_netlist_rules.py on every netlist under build/spice, with cases that must fail (``m=2`` on a project subcircuit, ``mult=2``, a garbled or missing netlist) and one that must pass (``m=2`` on a kit device).
+   * - R3
+     - Narrow pass fingers leak more for the same width. 250 um at ff, 85 C and 0.6 V leaks 36 uA as 2.5 um fingers and 19 uA as 7 um fingers, against a 30 uA quiescent budget.
+     - high
+     - Pass fingers are 7 um by default and never under 5 um.
+     - tests/unit/test_limits.py refuses a 4.99 um finger and draws a 5 um one. Stretch rows pass_leakage_per_um (77.0 nA/um) and pass_leakage_per_um_f5 (83.2 nA/um, missed) at ff_hot_high.
+   * - R4
+     - The dropout budget counted only the bare device with an ideal gate. At ss and 85 C, 230 um misses 200 mV with 4.8 ohm of wiring or a gate low level of 0.15 V.
+     - high
+     - The budget is split into the device drop (about 150 mV), the wiring (at most about 4 ohm) and the driver's low level (at most 0.1 V), with the extracted pass-array resistance measured first.
+     - Row pass_resistance on the extracted reference (8445 ohm um at ss_hot_low, of which 3.3 ohm of R_on is wiring). The dropout budget of step 3a and row dropout after extraction in step 4b.
+   * - R5
+     - A fixed zero-load sink can't cover the pass leakage over the passives' spread. Sized for ff and 85 C with high passives it draws 27.6 uA with low passives, leaving 2.4 uA, and sized the other way VOUT rises to about 1.34 V.
+     - high
+     - The zero-load sink follows the leakage, and the study rejects any candidate with a fixed sink.
+     - Row quiescent at ff_hot_high (step 3a on) and the crossing of ff with high passives (step 5). Not built yet.
+   * - R6
+     - The loop-gain probe between VOUT and VSNS missed loops that sense VOUT inside the cell. The follower candidate at zero load shows inner-loop damping near 0.01 by hand while the outer loop shows more than 45 deg.
+     - high
+     - VOUT touches only the pass drains, and every path that senses or feeds back from the output lands on VSNS, so one probe opens every loop.
+     - A pytest case on the built LDO netlist and row phase_margin at 0 A (steps 3a and 4a). Not built yet.
+   * - R7
+     - The enable bench judged VOUT against its own final value. A bias stuck at zero current leaves VOUT near 12 mV with 240 ohm, and settle_us reads 0.1 us.
+     - high
+     - The bench runs to 20 us, and a measure that settle_us uses fails when VOUT at 20 us is more than 18 mV from 1.2 V.
+     - Row enable_settle and a stuck-bias case in the enable bench's own test (step 3a). Not built yet.
+   * - R8
+     - Enable settling was not benched at zero load. At tt with a 1 uA divider, a 50 mV overshoot takes 5 us to clear.
+     - high
+     - The locked enable row runs at rload 1g as well.
+     - Row enable_settle at 1g, open in signoff/pending until the enable bench exists (step 3a).
+   * - R9
+     - Tests that read report.json ran before signoff wrote it, so on a clean checkout they failed or skipped.
+     - medium
+     - R_on's prediction is a figure of the dropout deck, held by the locked row ron_prediction. Whatever reads the report runs after ``signoff run``.
+     - Row ron_prediction (step 3a on). Nothing reads the report now. The datasheet generator of step 5 will read build/signoff/ldo/report.json after ``signoff run`` in ``make test``, with its own tests of a missing or stale report.
+   * - R10
+     - The plan put rows in signoff/pending that signoff refuses. A pending stretch row with nothing failing under it ends SIGNOFF FAIL, and ``ldo:datasheet`` ends SIGNOFF ERROR.
+     - medium
+     - Failing items stand under their own keys and unbuilt work under keys that name no configuration. Unmet stretch rows are printed, not listed.
+     - Every CI run. signoff refuses a row under which nothing fails.
+   * - R11
+     - The plan released the LDO at step 5 while pending still held ``dsm:modulator``.
+     - low
+     - The LDO's sign-off is recorded in its datasheet, and no release is tagged until pending is empty.
+     - signoff/pending, printed by every CI run.
+   * - R12
+     - Steps 3 and 4 were several times the size of a step (138 schematic runs for two candidates before sizing, a whole layout and its closure at once).
+     - low
+     - The steps are split into 3a, 3b, 4a and 4b, and the rival candidate runs only on the three deciding rows.
+     - The order of work and the step named in each pending row.
+   * - R13
+     - A standard-threshold input pair can't bias at the 0.6 V common mode. At ss, 1.4 V and 10 uA a side the tail of an nfet_01v8 pair sits at -67 mV at 85 C and -121 mV at -40 C, and that of a pfet_01v8 pair at 1.62 V and 1.76 V.
+     - high
+     - The input pair is nfet_03v3_nvt inside its model bins (L 0.5 to 0.908 um), and cascodes go only where the headroom budget at ss_cold_low allows.
+     - Headroom budget of step 3a and every LDO bench at ss_cold_low. Bench pairoffset_nvt prints the native pair's gate-source voltage, 199.7 mV extracted at ss, 1.4 V, -40 C and 10 uA a side (see doc/primitives.md).
+   * - R14
+     - A follower can't pull the pass gate to its low level. A pfet follower stops at its VSG, 1.02 V at ss and 85 C, where 5 mA needs the gate at 0.25 V.
+     - high
+     - The driver pulls down with a common-source NMOS. An nvt follower may pull up only.
+     - Row dropout at ss_hot_low and ss_cold_low, and the gate's low level printed by the dropout bench (step 3a). Not built yet.
+   * - R15
+     - The zero-load current grows as the pass gate settles below VIN. At ff and 85 C the bare 252 um device carries 18.8, 22.2, 26.2 and 41.9 uA with its gate 0, 10, 20 and 50 mV below VIN.
+     - high
+     - The zero-load gate level is held within 10 mV of VIN at ff_hot_high, the shunt turns on inside that window, and the quiescent budget counts the pass current at that level.
+     - Quiescent budget of step 3a, the iq bench's print of the gate's distance from VIN, and row quiescent at ff_hot_high. Not built yet.
+   * - R16
+     - A Miller-compensated two-stage candidate is too slow. A 4.9 mA ramp in 100 ns into 100 pF needs a loop natural frequency of at least 9e7 rad/s, while a Miller loop stable at 45 deg crosses below 2.5e7 rad/s at 0.1 mA and needs about 30 us to enable with a 1 uA divider.
+     - high
+     - No candidate puts a Miller capacitor on the gate node, and each candidate's step and enable response is worked by hand first.
+     - The load-step budget of step 3a and rows load_undershoot and enable_settle at schematic level. Not built yet.
+   * - C1
+     - The shutdown row passes when VOUT is not discharged. Bench passfloat at ff_hot_high lets VOUT float to 1.79 V while VIN draws 0.90 uA, inside the 1 uA shutdown_current row.
+     - high
+     - signoff/ldo.toml adds the binding row shutdown_vout (VOUT with EN low and no load at most 50 mV at every corner). A working discharge switch leaves 47.6 uA of pass leakage flowing at ff_hot_high, so shutdown_current is expected to stay unmet.
+     - Row shutdown_vout, open in signoff/pending until the shutdown bench exists (step 3a). Bench passfloat.
+   * - C2
+     - Cold operation was first simulated after the layout was finished. At ss, 1.4 V and 10 uA a side, going from 85 C to -40 C raises the gate-source voltage of pair_n_w8_l1_abba from 667 to 721 mV and that of pair_p_w16_l1_abba_baab from 1016 to 1164 mV.
+     - high
+     - signoff/ldo.toml runs the corner ss_cold_low (ss, 1.4 V, -40 C, high passives) from the start, and the crossings run at schematic level before the topology is chosen.
+     - Every ``signoff run signoff/ldo.toml`` at ss_cold_low. The schematic-level crossings stand in signoff/pending as study:crossings_schematic.
+   * - F1
+     - The native reference pair was drawn at L 1 um, past the 0.908 um where the kit's nfet_03v3_nvt models end, and no bench simulated it. ngspice stops on such a device with "could not find a valid modelname".
+     - high
+     - Every device of tech.py carries the length and finger-width edges of its model bins, and the generators refuse a size outside them. The reference is now pair_nvt_w8_l0p9_abba (4 fingers of 2 um at L 0.9 um), measured by bench pairoffset_nvt.
+     - tests/unit/test_limits.py (nfet_03v3_nvt refused at L 0.495 and 0.91 um, drawn at 0.5 and 0.905 um). Stretch rows pair_nvt_offset_sigma and pair_nvt_offset_layout in signoff/prims.toml.
+   * - F2
+     - The native pair of the reference size has an offset sigma of 4.20 mV over 30 mismatch samples at tt (extracted). Through the 2:1 divider that is 8.4 mV of sigma at VOUT, so the worst of 30 samples would come near the 18 mV of row accuracy_mismatch before any other error is counted.
+     - medium
+     - None in the primitive, whose size is only a reference. The LDO's input pair is sized from this figure in step 3a. Sigma falls as one over the square root of the gate area, so about 2 mV needs roughly four to five times the area.
+     - Stretch row pair_nvt_offset_sigma (missed) and row accuracy_mismatch of the LDO.
+   * - F3
+     - The one-row ABBA pair's wiring is not symmetric. Side A has the nearer gate and drain tracks, which gives -0.056 mV of offset without mismatch in pair_n_w8_l1_abba and -0.055 mV in pair_nvt_w8_l0p9_abba (extracted).
+     - low
+     - None now. The figure is under 3% of the mismatch sigma of either pair and inside the 0.1 mV stretch row. The two-row pattern is exactly symmetric and is the one to use where the last tenth of a millivolt matters.
+     - Stretch rows pair_n_offset_layout and pair_nvt_offset_layout.
+   * - F4
+     - Magic writes "Unknown layer/datatype in boundary, layer=250 type=0" as an error for the marker that diff_pair places for the guard-ring deck, in the DRC and extraction logs of every pair. Magic drops the shape, and DRC, LVS and extraction are unaffected, but a routine error line in every sign-off log can hide a real unknown layer.
+     - low
+     - None yet. The guard-ring rule deck (step 2) reads the marker from the GDS with KLayout and settles the marker's form.
+     - Read in the logs of build/signoff/prims. No test checks the logs.
+   * - F5
+     - pass_array accepts sizes in ``Params.check()`` that ``layout()`` then refuses, because the met1 over each source and drain region is fixed at 560 nm. ``Params(load_ma=6.6)``, ``Params(segments=4)``, ``Params(fingers=4)`` and ``Params(load_ma=10)`` each pass the check and fail to draw ("0.37 mA per region needs more met1 than 560 nm" for the first).
+     - medium
+     - Open. The pass-array floorplan repair sizes the region metal for its current, or refuses the size in the check with a message that names what to change.
+     - Unit cases with that repair. Until then tests/unit/test_limits.py holds only the 6.6 mA case, which it meets through the refusal in ``layout()``.
+   * - F6
+     - The ``m`` and ``mult`` rule is checked on the built netlists only. A bench deck that instantiated a reference cell as ``xdut ... pair_n_w8_l1_abba m=2`` would simulate one pair where two were meant, and no test reads the decks under benches/.
+     - low
+     - None yet. A search of benches/prims finds no ``m=`` or ``mult`` on any instance today. The LDO benches of step 3a instantiate the cell once each.
+     - Not covered by a test.

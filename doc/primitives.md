@@ -1,8 +1,8 @@
 # Primitive reference
 
-Every generator takes one frozen parameter object. `layout(params)` draws the cell with klayout.db and returns it with the gate boxes of each device group, and `schematic_module(params)` returns the Hdl21 module with the same ports. `Params.check()` runs first in both, so a parameter past its limit raises a ValueError before anything is drawn or written. Lengths are integers in nm on the 5 nm grid. In the schematic `w` is the total width of a device over all its fingers, `nf` the finger count and `m` the number of parallel devices. Dummy fingers appear in the schematic as devices with drain and source on one net, which LVS drops on both sides.
+Every generator takes one frozen parameter object. `layout(params)` draws the cell with klayout.db and returns it with the gate boxes of each device group, and `schematic_module(params)` returns the Hdl21 module with the same ports. `Params.check()` runs first in both, so a parameter past its limit raises a ValueError before anything is drawn or written. Lengths are integers in nm on the 5 nm grid. Gate length and finger width must also lie inside the device's model bins in the kit's continuous models, because ngspice finds no model outside them (L up to 20.2 um and fingers up to 1010 um for the 1.8 V devices, L 0.5 to 0.905 um and fingers up to 101 um for nfet_03v3_nvt). In the schematic `w` is the total width of a device over all its fingers, `nf` the finger count and `m` the number of parallel devices. Dummy fingers appear in the schematic as devices with drain and source on one net, which LVS drops on both sides.
 
-The figures below come from `make test` on commit a957842 (configuration signoff/prims.toml, extracted netlists with `rc` parasitics), unless a line names another run.
+The figures below come from `make test` on commit f6c7968 (configuration signoff/prims.toml, extracted netlists with `rc` parasitics), unless a line names another run. The figures of the pass array and of the two 1.8 V pairs are the same as in the run on commit a957842.
 
 ## pass_array
 
@@ -11,7 +11,7 @@ A segmented array of p-channel pass devices. Each segment is one row of fingers 
 | Parameter | Default | Limit |
 | --- | --- | --- |
 | device | pfet_01v8_lvt | a p-channel device of tech.DEVICES |
-| l | 350 | the device minimum (poly.1b gives 0.35 um for pfet_01v8_lvt) |
+| l | 350 | the device minimum (poly.1b gives 0.35 um for pfet_01v8_lvt) up to the model bins' longest gate |
 | finger_w | 7000 | at least 5000, because narrow fingers of pfet_01v8_lvt leak more for the same width |
 | fingers | 6 | per segment, even and at least 2, so that every row ends on a source beside its dummies |
 | segments | 6 | at least 1 |
@@ -43,9 +43,9 @@ On-resistance is measured with source and body at the corner's supply, the drain
 | leakage per width, 7 um fingers (nA/um) | | | 77.0 | pass_leakage_per_um (stretch), at most 80, met |
 | leakage per width, 5 um fingers (nA/um) | | | 83.2 | pass_leakage_per_um_f5 (stretch), at most 80, missed |
 
-The schematic row comes from `signoff sim signoff/prims.toml passarray --schematic` at each corner on the same commit. The difference between the extracted and schematic reference is 3.2 ohm at tt and 3.3 ohm at ss_hot_low, the part of R_on that the straps, vias and contacts add. A hand estimate from the kit's extraction values gives 2.4 ohm: 1.5 ohm from the licons on p-diff (585 ohm each, 40 to a region), 0.5 ohm from the two met3 spines fed from their top ends, and about 0.4 ohm from mcons, via1s, straps, bars and diffusion. That budget is inside the 4 ohm that the dropout budget allows for the path from the VIN pin to the VOUT pin.
+The schematic row comes from `signoff sim signoff/prims.toml passarray --schematic` at each corner on commit a957842. The difference between the extracted and schematic reference is 3.2 ohm at tt and 3.3 ohm at ss_hot_low, the part of R_on that the straps, vias and contacts add. A hand estimate from the kit's extraction values gives 2.4 ohm: 1.5 ohm from the licons on p-diff (585 ohm each, 40 to a region), 0.5 ohm from the two met3 spines fed from their top ends, and about 0.4 ohm from mcons, via1s, straps, bars and diffusion. That budget is inside the 4 ohm that the dropout budget allows for the path from the VIN pin to the VOUT pin.
 
-The leakage of 19.4 uA at ff_hot_high matches the 19 uA that the plan gives for 252 um of 7 um fingers. With VOUT held at ground instead (a working discharge switch), the same device leaks 47.6 uA at ff_hot_high (figure `leak_off_ua` of bench `passleak`, from `signoff sim signoff/prims.toml passleak --corner ff_hot_high` on commit a957842).
+The leakage of 19.4 uA at ff_hot_high matches the 19 uA that the plan gives for 252 um of 7 um fingers. With VOUT held at ground instead (a working discharge switch), the same device leaks 47.6 uA at ff_hot_high (figure `leak_off_ua` of bench `passleak`).
 
 ## diff_pair
 
@@ -57,7 +57,7 @@ In the one-row pattern the wiring is not fully symmetric. Side A has the nearer 
 | --- | --- | --- |
 | device | nfet_01v8 | any device of tech.DEVICES (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, nfet_03v3_nvt) |
 | w | 8000 | one side, all fingers, a whole number of grid steps per finger |
-| l | 1000 | the device minimum |
+| l | 1000 | the device minimum up to the model bins' longest gate |
 | fingers | 4 | per side, even, a multiple of 4 (abba) or 8 (abba_baab) |
 | pattern | abba | abba or abba_baab |
 | dummies | 1 | at each end of every row, at least 1 |
@@ -73,16 +73,23 @@ In the one-row pattern the wiring is not fully symmetric. Side A has the nearer 
 | --- | --- | --- | --- |
 | pair_n_w8_l1_abba | nfet_01v8, 8 um / 1 um a side, 4 fingers, one row | 139.1 | 14.8 |
 | pair_p_w16_l1_abba_baab | pfet_01v8, 16 um / 1 um a side, 8 fingers, two rows | 279.2 | 71.3 |
-| pair_nvt_w8_l1_abba | nfet_03v3_nvt, 8 um / 1 um a side, 4 fingers, one row | 139.1 | 14.8 |
+| pair_nvt_w8_l0p9_abba | nfet_03v3_nvt, 8 um / 0.9 um a side, 4 fingers, one row | 131.3 | 14.2 |
 
 ### Measured figures
 
-The offset benches (`pairoffset_n`, `pairoffset_p`) hold both drains with ideal sources, feed 20 uA from an ideal tail and take the offset as the differential gate voltage that balances the drain currents, from 1 mV steps about the common mode (0.7 V for the n-channel pair, 0.4 V for the p-channel pair).
+The offset benches (`pairoffset_n`, `pairoffset_p`, `pairoffset_nvt`) hold both drains with ideal sources, feed 20 uA from an ideal tail and take the offset as the differential gate voltage that balances the drain currents, from 1 mV steps about the common mode (0.7 V for the nfet_01v8 pair, 0.4 V for the p-channel pair, and 0.6 V for the native pair, the level that VREF sets for the LDO's input pair).
 
-| Figure | pair_n_w8_l1_abba | pair_p_w16_l1_abba_baab | Row |
-| --- | --- | --- | --- |
-| offset sigma, 30 mismatch samples at tt (mV) | 2.09 | 2.10 | pair_*_offset_sigma (stretch), at most 3, met |
-| offset without mismatch, every corner (mV) | -0.056 | below 1e-8 | pair_*_offset_layout (stretch), within 0.1, met |
-| gm at 10 uA a side, tt, from `signoff sim` (uS) | 156 | 124 | none |
+| Figure | pair_n_w8_l1_abba | pair_p_w16_l1_abba_baab | pair_nvt_w8_l0p9_abba | Row |
+| --- | --- | --- | --- | --- |
+| offset sigma, 30 mismatch samples at tt (mV) | 2.09 | 2.10 | 4.20 | pair_*_offset_sigma (stretch), at most 3, met for the 1.8 V pairs and missed for the native pair |
+| offset without mismatch, every corner (mV) | -0.056 | below 1e-8 | -0.055 | pair_*_offset_layout (stretch), within 0.1, met |
+| gm at 10 uA a side, tt (uS) | 156 | 124 | 163 | none |
+| gate-source voltage at 10 uA a side, tt (mV) | 672 | 1152 | 112 | none |
 
 The offset without mismatch is what the wiring alone causes. It is zero for the mirrored two-row pattern and -0.056 mV for the one-row pattern, whose wiring is not symmetric. The gm of the n-channel pair is below both the strong-inversion estimate of 208 uS (sqrt(2 x 270 uA/V2 x 8 x 10 uA)) and the weak-inversion limit of 297 uS (10 uA over 1.3 x 25.9 mV), as expected in moderate inversion with mobility loss, and within a factor of 1.4 of the nearer one. The sigma of 2.09 mV corresponds to a threshold matching coefficient of 5.9 mV um for nfet_01v8 at 8 um2.
+
+The offset sigma is compared with a hand calculation from the kit's mismatch parameters. Each extracted finger is a device of its own with a threshold spread of sw_mm_vth0 over sqrt(W L), scaled by the narrow-width and short-channel factors of the device's model, and the offset is the difference of two sides of four fingers each. For nfet_01v8 (3.356 mV um, fingers of 2 um by 1 um) this gives 1.98 mV against the measured 2.09 mV. For nfet_03v3_nvt (6.0 mV um times the model's factor of 1.37, fingers of 2 um by 0.9 um) it gives 4.78 mV against the measured 4.20 mV. Both agree within the spread of a sigma taken from 30 samples (about 13%). The native pair therefore needs roughly four to five times the gate area of this reference to come down to 2 mV, which the LDO's input pair must take into account.
+
+The native pair's gate-source voltage at ss, 1.4 V, -40 C and 10 uA a side is 199.7 mV extracted and 195.3 mV at schematic level (`signoff sim signoff/prims.toml pairoffset_nvt --corner ss_hot_low --at temp=-40 --samples 0`, with and without `--schematic`, on commit f6c7968). The plan's figure of 195 mV for the bare device at the same point is the schematic one.
+
+The rectangle on the marker layer 250/0 is not a layer of the kit, so Magic writes "Unknown layer/datatype in boundary, layer=250 type=0" as an error into the DRC and extraction logs of every pair and drops the shape. DRC, LVS and extraction are unaffected. The guard-ring rule deck reads the marker from the GDS with KLayout.
