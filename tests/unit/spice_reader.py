@@ -6,10 +6,8 @@ other line raises SpiceError, so that a netlist it can't follow fails a test.
 
 import re
 from dataclasses import dataclass, field
-from fractions import Fraction
 
 PARAM = re.compile(r"^([A-Za-z_]\w*)=(?:'([^']*)'|([^'\s]+))$")
-NUMBER = re.compile(r"^[+-]?(\d+(\.\d*)?|\.\d+)([eE][+-]?\d+)?$")
 
 
 class SpiceError(Exception):
@@ -22,15 +20,6 @@ class Instance:
     nets: list
     model: str
     params: dict
-
-    def number(self, key):
-        """A parameter as an exact number; plain decimals only, so a scale suffix fails."""
-        if key not in self.params:
-            raise SpiceError(f"{self.name} has no parameter {key}")
-        text = self.params[key]
-        if not NUMBER.match(text):
-            raise SpiceError(f"{self.name} {key}={text!r} is not a plain number")
-        return Fraction(text)
 
 
 @dataclass

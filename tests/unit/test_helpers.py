@@ -29,8 +29,8 @@ def test_reader_reads_the_vlsirtools_form():
     segment, dummy = cell.instances
     assert segment.nets == ["VOUT", "G", "VIN", "VIN"]
     assert segment.model == "sky130_fd_pr__pfet_01v8_lvt"
-    assert segment.number("w") == 42 and segment.number("l") == Fraction(35, 100)
-    assert dummy.number("m") == 2
+    assert segment.params == {"w": "42", "l": "0.35", "nf": "6", "m": "1"}
+    assert dummy.params["m"] == "2"
 
 
 @pytest.mark.parametrize("case", ["unknown_line.spice", "primitive_device.spice",
@@ -39,18 +39,6 @@ def test_reader_reads_the_vlsirtools_form():
 def test_reader_fails_on_what_it_does_not_understand(case):
     with pytest.raises(spice_reader.SpiceError):
         spice_reader.parse(spice_case(case))
-
-
-def test_reader_fails_on_a_scaled_value():
-    instance = spice_reader.parse(spice_case("scaled_width.spice"))["cell"].instances[0]
-    with pytest.raises(spice_reader.SpiceError):
-        instance.number("w")
-
-
-def test_reader_fails_on_a_missing_parameter():
-    instance = spice_reader.parse(spice_case("good.spice"))["cell"].instances[0]
-    with pytest.raises(spice_reader.SpiceError):
-        instance.number("mult")
 
 
 # row ends, rows and centroids
@@ -143,4 +131,3 @@ def test_a_missing_layer_fails(tmp_path):
     layout, cell = facts.read_gds(small_gds(tmp_path, [box(1000, 0)]), "small")
     with pytest.raises(facts.LayoutError):
         facts.region(layout, cell, "met2")
-

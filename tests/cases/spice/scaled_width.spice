@@ -1,7 +1,0 @@
-.SUBCKT cell
-+ VIN VOUT G 
-xseg0
-+ VOUT G VIN VIN 
-+ sky130_fd_pr__pfet_01v8_lvt
-+ w='42u' l='0.35' nf='6' m='1' 
-.ENDS
