@@ -90,6 +90,6 @@ The offset without mismatch is what the wiring alone causes. It is zero for the 
 
 The offset sigma is compared with a hand calculation from the kit's mismatch parameters. Each extracted finger is a device of its own with a threshold spread of sw_mm_vth0 over sqrt(W L), scaled by the narrow-width and short-channel factors of the device's model, and the offset is the difference of two sides of four fingers each. For nfet_01v8 (3.356 mV um, fingers of 2 um by 1 um) this gives 1.98 mV against the measured 2.09 mV. For nfet_03v3_nvt (6.0 mV um times the model's factor of 1.37, fingers of 2 um by 0.9 um) it gives 4.78 mV against the measured 4.20 mV. Both agree within the spread of a sigma taken from 30 samples (about 13%). The native pair therefore needs roughly four to five times the gate area of this reference to come down to 2 mV, which the LDO's input pair must take into account.
 
-The native pair's gate-source voltage at ss, 1.4 V, -40 C and 10 uA a side is 199.7 mV extracted and 195.3 mV at schematic level (`signoff sim signoff/prims.toml pairoffset_nvt --corner ss_hot_low --at temp=-40 --samples 0`, with and without `--schematic`, on commit f6c7968). The plan's figure of 195 mV for the bare device at the same point is the schematic one.
+The native pair's gate-source voltage at ss, 1.4 V, -40 C and 10 uA a side is 199.7 mV extracted and 195.3 mV at schematic level (`signoff sim signoff/prims.toml pairoffset_nvt --corner ss_hot_low --at temp=-40 --samples 0`, with and without `--schematic`, on commit f6c7968). The plan's figure of 195 mV for the bare device at the same point matches the schematic one.
 
-The rectangle on the marker layer 250/0 is not a layer of the kit, so Magic writes "Unknown layer/datatype in boundary, layer=250 type=0" as an error into the DRC and extraction logs of every pair and drops the shape. DRC, LVS and extraction are unaffected. The guard-ring rule deck reads the marker from the GDS with KLayout.
+The rectangle on the marker layer 250/0 is not a layer of the kit, so Magic writes "Unknown layer/datatype in boundary, layer=250 type=0" as an error into the DRC and extraction logs of every pair and drops the shape. DRC, LVS and extraction are unaffected. The guard-ring rule deck of step 2 will read the marker from the GDS with KLayout.
