@@ -62,7 +62,7 @@ INSIDE = [
 def ids(cases):
     names = []
     for case in cases:
-        generator, _, changes = (case.values if hasattr(case, "values") else case)[:3]
+        generator, _, changes = case[:3]
         words = [f"{key}={value}" for key, value in changes.items()]
         names.append("-".join([generator.__name__.rsplit(".", 1)[-1], *words]))
     return names
