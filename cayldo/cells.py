@@ -10,6 +10,8 @@ from .primitives import diff_pair, pass_array
 CELLS = {
     "pass_array_f7_n36_s6": (pass_array, pass_array.Params(
         name="pass_array_f7_n36_s6", finger_w=7000, fingers=6, segments=6)),
+    "pass_array_f7_n24_s4": (pass_array, pass_array.Params(
+        name="pass_array_f7_n24_s4", finger_w=7000, fingers=6, segments=4)),
     "pass_array_f5_n8_s2": (pass_array, pass_array.Params(
         name="pass_array_f5_n8_s2", finger_w=5000, fingers=4, segments=2, load_ma=1.0)),
     "pair_n_w8_l1_abba": (diff_pair, diff_pair.Params(

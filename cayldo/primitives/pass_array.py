@@ -1,4 +1,9 @@
-"""Segmented pass-device array, one row of fingers a segment, each segment cut at its own via2 bank."""
+"""Segmented pass-device array in one row of shared diffusion.
+
+The segments lie side by side in the row. Each segment's drains meet on a
+met2 strap of its own, which reaches the VOUT bus through one via2 bank, so a
+segment is cut by removing that bank.
+"""
 
 import math
 from dataclasses import dataclass
@@ -10,6 +15,42 @@ from .. import devices, draw, schematic, tech
 
 R = tech.RULES
 MIN_FINGER_W = 5000
+
+# floorplan, nm
+SD = 620                 # source and drain region, two contact columns
+DRAIN_M1 = 320           # met1 over a drain, one via1 column with its end enclosure
+MIN_DRAIN = 560          # drain met2 at a light load
+SIDE = 300               # ring to the row ends
+BAR_GAP = 200            # VIN bar top to the diffusion
+GATE_BAR_UP = 250        # diffusion top to the gate bar
+GATE_BAR = R["licon.1"] + 2 * R["licon.8a"]
+TOP_GAP = 300            # gate bar to the ring
+MIN_BAR = 700            # VIN bar, holds the dummy gate contacts and a via stack
+MIN_STRAP = 600          # segment strap, holds its via2 bank
+MIN_BUS = 1000
+BUS_GAP = R["m3.3cd"]
+PIN = 1000
+
+
+def width_for(ma, metal):
+    """Width in nm that carries ma on metal, on a 10 nm step."""
+    return int(math.ceil(ma / tech.CURRENT_MA_PER_UM[metal] * 100)) * 10
+
+
+def widest_source(l):
+    """Widest source met1 that keeps its spacing to the drain met1 on both sides."""
+    return 2 * (l + SD) - DRAIN_M1 - 2 * R["m1.2"]
+
+
+def widest_drain(l):
+    """Widest drain met2, with the sources' met2 left out where it won't fit."""
+    return 2 * (l + SD) - R["m2.2"]
+
+
+def strip_limit(l):
+    """Largest region current, mA, that both strips of a region carry."""
+    return min(widest_source(l) / 1000 * tech.CURRENT_MA_PER_UM["met1"],
+               widest_drain(l) / 1000 * tech.CURRENT_MA_PER_UM["met2"])
 
 
 @dataclass(frozen=True)
@@ -34,127 +75,137 @@ class Params:
         if self.fingers < 2 or self.fingers % 2:
             raise ValueError(
                 f"fingers per segment must be even and at least 2, not {self.fingers}, "
-                "so that every row starts and ends on a source beside its dummies")
+                "so that every segment starts and ends on a source")
         if self.segments < 1:
             raise ValueError(f"segments must be at least 1, not {self.segments}")
         if not self.load_ma > 0:
             raise ValueError(f"load current must be positive, not {self.load_ma} mA")
+        carried = strip_limit(self.l)
+        if self.region_ma > carried:
+            least = math.ceil(2 * self.load_ma / carried)
+            least += least % 2
+            raise ValueError(
+                f"{self.load_ma} mA over {self.total_fingers} fingers puts {self.region_ma:.2f} mA "
+                f"on each source and drain strip, more than the {carried:.2f} mA that the widest "
+                f"strip between its neighbours carries; raise fingers times segments to at least "
+                f"{least}, or lower load_ma")
         return dev
 
     @property
+    def total_fingers(self):
+        return self.fingers * self.segments
+
+    @property
     def total_w(self):
-        return self.finger_w * self.fingers * self.segments
+        return self.finger_w * self.total_fingers
 
-
-def width_for(ma, metal):
-    """Width in nm that carries ma on metal, on a 10 nm step."""
-    return int(math.ceil(ma / tech.CURRENT_MA_PER_UM[metal] * 100)) * 10
-
-
-# floorplan constants, nm
-SD = 700                 # source and drain region width
-STRIP_M1 = 560           # met1 over each region
-BAR_GAP = 200            # diffusion to the VIN bar top
-GATE_BAR_UP = 250        # diffusion top to the gate bar
-EDGE = 400               # ring to spines, spines to the array
-GATE_SPINE = 500
-MIN_BAR = 1400           # VIN bar, room for the dummy gate contacts
-MIN_STRAP = 600          # segment strap, room for a via2 bank two cuts high
-MIN_SPINE = 1000         # met3 spines, room for via banks three cuts wide
+    @property
+    def region_ma(self):
+        """Current of one source or drain region, which serves two fingers."""
+        return 2 * self.load_ma / self.total_fingers
 
 
 def layout(params):
     dev = params.check()
-    seg_ma = params.load_ma / params.segments
-    finger_ma = params.load_ma / (params.segments * params.fingers)
-    strip_ma = 2 * finger_ma
-    if width_for(strip_ma, "met1") > STRIP_M1:
-        raise ValueError(f"{strip_ma:.2f} mA per region needs more met1 than {STRIP_M1} nm")
-    # a light load still needs straps and spines that hold their via banks
-    vin_bar = max(MIN_BAR, width_for(seg_ma, "met1"))
-    strap = max(MIN_STRAP, width_for(seg_ma, "met2"))
-    spine = max(MIN_SPINE, width_for(params.load_ma, "met3"))
-    row_pitch = params.finger_w + GATE_BAR_UP + 330 + 140 + BAR_GAP + vin_bar + 140
+    pitch = params.l + SD
+    fingers = params.total_fingers + 2
+    row_len = fingers * pitch + SD
+    source_w = widest_source(params.l)
+    drain_w = max(MIN_DRAIN, width_for(params.region_ma, "met2"))
+    # each inner source also reaches the VIN bus through its own via stack,
+    # where the drain strips leave room for a via2 column beside them
+    tap_w = min(source_w, 2 * pitch - drain_w - 2 * R["m2.2"])
+    least_tap = tech.CUTS["via2"][1] + 2 * tech.CUTS["via2"][4]
+    # bar and straps carry one region's current sideways, since every source
+    # and drain strip lands on its own run of vias up to the buses
+    bar_h = max(MIN_BAR, width_for(params.region_ma, "met1"))
+    strap_h = max(MIN_STRAP, width_for(params.region_ma, "met2"))
+    bus_w = max(MIN_BUS, width_for(params.load_ma, "met3"))
+
+    xi0, yi0 = 0, 0
+    x0 = xi0 + SIDE
+    xi1 = x0 + row_len + SIDE
+    bar_top = yi0 + bar_h
+    d0 = bar_top + BAR_GAP
+    d1 = d0 + params.finger_w
+    gate_y = d1 + GATE_BAR_UP
+
+    # the VIN bus runs along the bottom over the bar, the VOUT bus along the top
+    # over the straps; a heavy load pushes the straps and the top edge up
+    vin_least = yi0 + max(bar_h, bus_w)
+    strap_y = max(d1, vin_least + BUS_GAP)
+    yi1 = max(gate_y + GATE_BAR + TOP_GAP, strap_y + strap_h, vin_least + BUS_GAP + bus_w)
+    vout_most = min(strap_y, yi1 - bus_w)
+    vin_top = max(vin_least, tech.snap_down((vin_least + vout_most) // 2 - BUS_GAP // 2))
+    vout_bottom = vin_top + BUS_GAP
 
     lay = draw.new_layout()
     cell = lay.create_cell(params.name)
-
-    xi0, yi0 = 0, 0
-    gate_x0 = xi0 + EDGE
-    vin_x0 = gate_x0 + GATE_SPINE + 300
-    array_x0 = vin_x0 + spine + EDGE
-    fingers = params.fingers + 2
-    row_len = fingers * (params.l + SD) + SD
-    array_x1 = array_x0 + row_len
-    vout_x0 = array_x1 + EDGE
-    xi1 = vout_x0 + spine + EDGE
-
-    first_d0 = yi0 + EDGE + vin_bar + BAR_GAP
     drawn = draw.Drawn(lay, cell)
-    rows = []
-    for segment in range(params.segments):
-        d0 = first_d0 + segment * row_pitch
-        rows.append(draw_row(cell, dev, params, array_x0, d0, vin_bar, strap,
-                             xi0, xi1, gate_x0, vin_x0, spine, vout_x0))
-        gates = rows[-1]["row"].gates
-        drawn.gates[f"seg{segment}"] = gates[1:-1]
-        drawn.gates.setdefault("dummy", []).extend([gates[0], gates[-1]])
-        drawn.straps.append(rows[-1]["strap"])
-    yi1 = rows[-1]["strap"].top + EDGE
 
-    spine_y0, spine_y1 = yi0 + EDGE, yi1 - EDGE
-    gate_spine = draw.box(cell, "met2", gate_x0, spine_y0, gate_x0 + GATE_SPINE, spine_y1)
-    vin_spine = draw.box(cell, "met3", vin_x0, spine_y0, vin_x0 + spine, spine_y1)
-    vout_spine = draw.box(cell, "met3", vout_x0, spine_y0, vout_x0 + spine, spine_y1)
-
-    inner = kdb.Box(xi0, yi0, xi1, yi1)
-    devices.tap_ring(cell, "n", inner)
-
-    tab = 1000
-    draw.label(cell, "met3", "VIN", kdb.Box(vin_x0, spine_y1 - tab, vin_x0 + spine, spine_y1))
-    draw.label(cell, "met3", "VOUT", kdb.Box(vout_x0, spine_y1 - tab, vout_x0 + spine, spine_y1))
-    draw.label(cell, "met2", "G", kdb.Box(gate_x0, spine_y1 - tab, gate_x0 + GATE_SPINE, spine_y1))
-    return drawn
-
-
-def draw_row(cell, dev, params, x0, d0, vin_bar, strap, xi0, xi1, gate_x0, vin_x0, spine, vout_x0):
-    fingers = params.fingers + 2
-    d1 = d0 + params.finger_w
-    bar_top = d0 - BAR_GAP
-    bar = draw.box(cell, "met1", xi0, bar_top - vin_bar, xi1, bar_top)
-    # dummy gates reach down for their VIN contact; active gates stop at poly.8
-    row = devices.mos_row(cell, dev, params.finger_w, params.l, fingers, x0, d0, SD, STRIP_M1,
+    # fingers, dummies at both row ends
+    row = devices.mos_row(cell, dev, params.finger_w, params.l, fingers, x0, d0, SD, DRAIN_M1,
                           ext_bottom=R["poly.8"], ext_top=R["poly.8"])
     dummies = [row.gates[0], row.gates[-1]]
     active = row.gates[1:-1]
+    drawn.gates["dummy"] = dummies
     for gate in dummies:
         pad = devices.poly_pad(cell, gate, bar_top, up=False)
         mcon_y = pad.bottom + R["licon.8a"]
         draw.box(cell, "mcon", pad.left, mcon_y, pad.left + R["ct.1"], mcon_y + R["ct.1"])
 
-    # regions 0 and last lie outside the dummies; regions 1, 3, ... are sources
+    # VIN bar on the ring, sources down to it
+    draw.box(cell, "met1", xi0, yi0, xi1, bar_top)
     for index, metal in enumerate(row.metal):
-        inner = index - 1
-        is_drain = 1 <= index <= fingers - 1 and inner % 2 == 1
-        if is_drain:
+        if index % 2 == 0 and 2 <= index <= fingers - 1:
+            continue
+        inner = 1 <= index <= fingers - 1
+        width = source_w if inner else metal.width()
+        cx = (metal.left + metal.right) // 2
+        left = tech.snap_down(cx - width // 2)
+        draw.box(cell, "met1", left, bar_top - 10, left + width, metal.top)
+    first, last = row.metal[1], row.metal[-2]
+    draw.via_stack(cell, kdb.Box((first.left + first.right) // 2, yi0,
+                                 (last.left + last.right) // 2, bar_top), "met1", "met3")
+    if tap_w >= least_tap:
+        for index in range(1, fingers, 2):
+            metal = row.metal[index]
+            cx = (metal.left + metal.right) // 2
+            left = tech.snap_down(cx - tap_w // 2)
+            draw.via_stack(cell, kdb.Box(left, metal.bottom, left + tap_w, min(metal.top, vin_top)),
+                           "met1", "met3")
+
+    # drains up on met2, one strap and via2 bank a segment
+    strap_top = strap_y + strap_h
+    for segment in range(params.segments):
+        start = segment * params.fingers
+        drawn.gates[f"seg{segment}"] = active[start:start + params.fingers]
+        strips = []
+        for index in range(start + 2, start + params.fingers + 1, 2):
+            metal = row.metal[index]
             draw.via_stack(cell, metal, "met1", "met2")
-        else:
-            draw.box(cell, "met1", metal.left, bar_top - 10, metal.right, metal.bottom + 10)
+            cx = (metal.left + metal.right) // 2
+            left = tech.snap_down(cx - drain_w // 2)
+            strips.append(draw.box(cell, "met2", left, metal.bottom, left + drain_w, strap_y + 10))
+        strap = draw.box(cell, "met2", strips[0].left, strap_y, strips[-1].right, strap_top)
+        draw.via_stack(cell, strap, "met2", "met3")
+        drawn.straps.append(strap)
 
-    gate_y = d1 + GATE_BAR_UP
+    # gate bar over the active fingers, out to the G pad at the left end
     gate_bar = devices.gate_bar(cell, active, gate_y)
-    draw.box(cell, "met1", gate_x0, gate_bar.bottom, gate_bar.left, gate_bar.top)
-    draw.via_stack(cell, kdb.Box(gate_x0, gate_bar.bottom, gate_x0 + GATE_SPINE, gate_bar.top),
-                   "met1", "met2")
+    pad = kdb.Box(x0, gate_bar.bottom, drawn.straps[0].left - 2 * R["m2.2"], gate_bar.top)
+    draw.box(cell, "met1", pad.left, pad.bottom, gate_bar.left, pad.top)
+    draw.via_stack(cell, pad, "met1", "met2")
 
-    strap_box = draw.box(cell, "met2", row.metal[2].left, gate_y, vout_x0 + spine, gate_y + strap)
-    for index in range(2, fingers, 2):
-        metal = row.metal[index]
-        draw.box(cell, "met2", metal.left, metal.top - 10, metal.right, strap_box.bottom + 10)
-    draw.via_stack(cell, kdb.Box(vout_x0, strap_box.bottom, vout_x0 + spine, strap_box.top),
-                   "met2", "met3")
-    draw.via_stack(cell, kdb.Box(vin_x0, bar.bottom, vin_x0 + spine, bar.top), "met1", "met3")
-    return {"row": row, "bar": bar, "strap": strap_box}
+    # buses, ring and pins
+    vin_bus = draw.box(cell, "met3", xi0, yi0, xi1, vin_top)
+    vout_bus = draw.box(cell, "met3", xi0, vout_bottom, xi1, yi1)
+    devices.tap_ring(cell, "n", kdb.Box(xi0, yi0, xi1, yi1))
+    cx = tech.snap_down((xi0 + xi1) // 2)
+    draw.label(cell, "met3", "VIN", kdb.Box(cx - PIN // 2, vin_bus.bottom, cx + PIN // 2, vin_bus.top))
+    draw.label(cell, "met3", "VOUT", kdb.Box(cx - PIN // 2, vout_bus.bottom, cx + PIN // 2, vout_bus.top))
+    draw.label(cell, "met2", "G", pad)
+    return drawn
 
 
 def schematic_module(params):
@@ -166,8 +217,7 @@ def schematic_module(params):
     for segment in range(params.segments):
         device = schematic.mos(dev, params.finger_w, params.l, nf=params.fingers)
         module.add(device(d=module.VOUT, g=module.G, s=module.VIN, b=module.VIN), name=f"seg{segment}")
-        for end in ("l", "r"):
-            dummy = schematic.mos(dev, params.finger_w, params.l)
-            module.add(dummy(d=module.VIN, g=module.VIN, s=module.VIN, b=module.VIN),
-                       name=f"dummy{segment}{end}")
+    for end in ("left", "right"):
+        dummy = schematic.mos(dev, params.finger_w, params.l)
+        module.add(dummy(d=module.VIN, g=module.VIN, s=module.VIN, b=module.VIN), name=f"dummy_{end}")
     return module

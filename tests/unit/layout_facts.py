@@ -109,3 +109,16 @@ def ends(row):
     if not row:
         raise LayoutError("an empty row has no ends")
     return min(row, key=lambda box: box.left), max(row, key=lambda box: box.left)
+
+
+def span(shapes, x, y, axis="x"):
+    """Length of the line through (x, y) along an axis that stays inside the merged shapes."""
+    if axis not in ("x", "y"):
+        raise LayoutError(f"axis {axis!r} is neither 'x' nor 'y'")
+    big = 10 ** 9
+    probe = kdb.Box(-big, y, big, y + 1) if axis == "x" else kdb.Box(x, -big, x + 1, big)
+    for polygon in (shapes & kdb.Region(probe)).each():
+        box = polygon.bbox()
+        if box.left <= x < box.right and box.bottom <= y < box.top:
+            return box.width() if axis == "x" else box.height()
+    raise LayoutError(f"nothing at ({x}, {y})")

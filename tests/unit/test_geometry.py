@@ -37,7 +37,7 @@ def test_rows_start_and_end_on_dummies(built, name):
     by_role = facts.gates_by_role(cell.gds, name, cell.drawn.gates)
     dummies = {(box.left, box.bottom) for box in by_role["dummy"]}
     rows = facts.rows(box for boxes in by_role.values() for box in boxes)
-    expected = cell.params.segments if cell.generator is pass_array else cell.params.rows
+    expected = 1 if cell.generator is pass_array else cell.params.rows
     assert len(rows) == expected
     for row in rows:
         for end in facts.ends(row):

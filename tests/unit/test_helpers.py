@@ -131,3 +131,28 @@ def test_a_missing_layer_fails(tmp_path):
     layout, cell = facts.read_gds(small_gds(tmp_path, [box(1000, 0)]), "small")
     with pytest.raises(facts.LayoutError):
         facts.region(layout, cell, "met2")
+
+
+# spans across merged shapes
+
+def strips():
+    return facts.boxes_region([kdb.Box(0, 0, 560, 7000), kdb.Box(700, 0, 2040, 7000),
+                               kdb.Box(0, 7000, 2040, 7600)])
+
+
+@pytest.mark.parametrize("x,y,axis,length", [
+    (300, 3500, "x", 560),
+    (1000, 3500, "x", 1340),
+    (1000, 7300, "x", 2040),
+    (1000, 3500, "y", 7600),
+    (630, 7300, "y", 600),
+])
+def test_span_measures_the_piece_under_the_point(x, y, axis, length):
+    assert facts.span(strips(), x, y, axis) == length
+
+
+@pytest.mark.parametrize("x,y,axis", [(630, 3500, "x"), (3000, 3500, "x"), (300, 3500, "z")],
+                         ids=["gap", "outside", "no_axis"])
+def test_span_fails_where_nothing_is(x, y, axis):
+    with pytest.raises(facts.LayoutError):
+        facts.span(strips(), x, y, axis)
