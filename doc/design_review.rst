@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs and reading turned up since (F1 to F6). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
+This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs and reading turned up since (F1 to F7). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
 
 A finding is high when it would let a binding row of the specification fail or give a wrong sign-off verdict, medium when it makes a stretch row fail or a figure or check mislead without a binding row failing, and low when it costs area, time or clarity but leaves every figure right.
 
@@ -33,7 +33,7 @@ A finding is high when it would let a binding row of the specification fail or g
      - The dropout budget counted only the bare device with an ideal gate. At ss and 85 C, 230 um misses 200 mV with 4.8 ohm of wiring or a gate low level of 0.15 V.
      - high
      - The budget is split into the device drop (about 150 mV), the wiring (at most about 4 ohm) and the driver's low level (at most 0.1 V), with the extracted pass-array resistance measured first.
-     - Row pass_resistance on the extracted reference (8445 ohm um at ss_hot_low, of which 3.3 ohm of R_on is wiring). The dropout budget of step 3a and row dropout after extraction in step 4b.
+     - Row pass_resistance on the extracted reference (8314 ohm um at ss_hot_low on commit 8d0242b, of which 2.75 ohm of R_on is wiring). The dropout budget of step 3a and row dropout after extraction in step 4b.
    * - R5
      - A fixed zero-load sink can't cover the pass leakage over the passives' spread. Sized for ff and 85 C with high passives it draws 27.6 uA with low passives, leaving 2.4 uA, and sized the other way VOUT rises to about 1.34 V.
      - high
@@ -125,10 +125,15 @@ A finding is high when it would let a binding row of the specification fail or g
      - None yet. The guard-ring rule deck (step 2) reads the marker from the GDS with KLayout and settles the marker's form.
      - Read in the logs of build/signoff/prims. No test checks the logs.
    * - F5
-     - pass_array accepts sizes in ``Params.check()`` that ``layout()`` then refuses, because the met1 over each source and drain region is fixed at 560 nm. ``Params(load_ma=6.6)``, ``Params(segments=4)``, ``Params(fingers=4)`` and ``Params(load_ma=10)`` each pass the check and fail to draw ("0.37 mA per region needs more met1 than 560 nm" for the first).
+     - pass_array accepted sizes in ``Params.check()`` that ``layout()`` then refused, because the met1 over each source and drain region was fixed at 560 nm. ``Params(load_ma=6.6)``, ``Params(segments=4)``, ``Params(fingers=4)`` and ``Params(load_ma=10)`` each passed the check and failed to draw ("0.37 mA per region needs more met1 than 560 nm" for the first).
      - medium
-     - Open. The pass-array floorplan repair sizes the region metal for its current, or refuses the size in the check with a message that names what to change.
-     - Unit cases with that repair. Until then tests/unit/test_limits.py holds only the 6.6 mA case, which it meets through the refusal in ``layout()``.
+     - Fixed on commit 8d0242b. The array is one row whose source met1 takes the widest strip that fits and whose drain met2 is sized for the region current. ``Params.check()`` refuses a load above what that strip carries (0.436 mA a finger at L 0.35 um) and names the least finger count. Every array of 24 fingers or more carries 10 mA.
+     - tests/unit/test_pass_array.py draws the four cases and checks the drawn strip and bus widths. It also checks, for 30 finger and segment counts at 1, 5, 10 and 15 mA, that every size the check accepts is drawn and every refusal writes nothing. tests/unit/test_limits.py refuses 15.68 mA and draws 15.67 mA on 36 fingers.
+   * - F7
+     - The pass array's on-resistance depends on where the LDO's wiring lands on its buses. The VIN and VOUT pins sit at the middle of their met3 buses, and every figure of the cell is measured there. A copy of the reference with both pins at the left end measured 5195 ohm um at tt against 5143.
+     - low
+     - None in the primitive. The 0.2 ohm of an end-fed connection is inside the dropout budget's 4 ohm, and the LDO's layout should land on the middle of each bus.
+     - Scratch run outside CI on commit 8d0242b (doc/primitives.md). Row dropout after extraction in step 4b.
    * - F6
      - The ``m`` and ``mult`` rule is checked on the built netlists only. A bench deck that instantiated a reference cell as ``xdut ... pair_n_w8_l1_abba m=2`` would simulate one pair where two were meant, and no test reads the decks under benches/.
      - low

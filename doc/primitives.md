@@ -2,50 +2,75 @@
 
 Every generator takes one frozen parameter object. `layout(params)` draws the cell with klayout.db and returns it with the gate boxes of each device group, and `schematic_module(params)` returns the Hdl21 module with the same ports. `Params.check()` runs first in both, so a parameter past its limit raises a ValueError before anything is drawn or written. Lengths are integers in nm on the 5 nm grid. Gate length and finger width must also lie inside the device's model bins in the kit's continuous models, because ngspice finds no model outside them (L up to 20.2 um and fingers up to 1010 um for the 1.8 V devices, L 0.5 to 0.905 um and fingers up to 101 um for nfet_03v3_nvt). In the schematic `w` is the total width of a device over all its fingers, `nf` the finger count and `m` the number of parallel devices. Dummy fingers appear in the schematic as devices with drain and source on one net, which LVS drops on both sides.
 
-The figures below come from `make test` on commit f6c7968 (configuration signoff/prims.toml, extracted netlists with `rc` parasitics), unless a line names another run. The figures of the pass array and of the two 1.8 V pairs are the same as in the run on commit a957842.
+The figures below come from `make test` on commit 8d0242b (configuration signoff/prims.toml, extracted netlists with `rc` parasitics), unless a line names another run. The pair figures are the same as in the runs on commits f6c7968 and a957842.
 
 ## pass_array
 
-A segmented array of p-channel pass devices. Each segment is one row of fingers sharing diffusion, with one dummy finger at each end whose gate, source and drain sit on VIN. Sources drop on met1 to a VIN bar under the row. Drains rise on met2 to the segment's own strap above the row, and each strap joins the met3 VOUT spine through one via2 bank, so removing that bank cuts the segment. The gates of a row meet on a poly and met1 bar that runs to the met2 gate spine. An n-tap ring on VIN closes the n-well.
+A segmented array of p-channel pass devices in one row of shared diffusion, with one dummy finger at each end of the row whose gate, source and drain sit on VIN. The segments lie side by side along the row, and neighbouring segments share the source between them. Sources drop on met1 to a VIN bar that lies on the n-tap ring, and each inner source also rises through its own via stack to the met3 VIN bus, which covers the bar and the lower part of the row. Drains rise on met2 to the segment's own strap above the row. Each strap joins the met3 VOUT bus, which covers the straps and the upper part of the row, through one via2 bank, so removing that bank cuts the segment. The gates meet on a poly, li and met1 bar above the diffusion, which runs to the met2 G pad at the left end. The n-tap ring on VIN closes the n-well.
 
 | Parameter | Default | Limit |
 | --- | --- | --- |
 | device | pfet_01v8_lvt | a p-channel device of tech.DEVICES |
 | l | 350 | the device minimum (poly.1b gives 0.35 um for pfet_01v8_lvt) up to the model bins' longest gate |
 | finger_w | 7000 | at least 5000, because narrow fingers of pfet_01v8_lvt leak more for the same width |
-| fingers | 6 | per segment, even and at least 2, so that every row ends on a source beside its dummies |
+| fingers | 6 | per segment, even and at least 2, so that every segment starts and ends on a source |
 | segments | 6 | at least 1 |
-| load_ma | 5.0 | positive, and at most what the met1 over one source or drain region carries |
+| load_ma | 5.0 | positive, and at most what the widest strip over one source or drain region carries (below) |
 
-Metal is sized for `load_ma` by the electromigration estimates in `tech.CURRENT_MA_PER_UM` (met1 and met2 0.65 mA/um, met3 1.5 mA/um). The kit ships no such rule, so these are the open_pdks maintainers' estimates for sky130's aluminium layers. The reference cell carries 5 mA on 3.34 um met3 spines, 0.83 mA a segment on 1.29 um met2 straps and 1.4 um met1 VIN bars, and 0.28 mA in each 0.56 um met1 region strip.
+Metal is sized by the electromigration estimates in `tech.CURRENT_MA_PER_UM` (met1 and met2 0.65 mA/um, met3 1.5 mA/um). The kit ships no such rule, so these are the open_pdks maintainers' estimates for sky130's aluminium layers. A source or drain region carries two fingers' share of `load_ma`. Its source met1 is drawn as wide as the spacing to the drain met1 on both sides allows (1.34 um at L 0.35 um), and its drain met2 is sized for the region current, at least 0.56 um. The VIN bar and the straps carry only one region's current sideways, because every strip lands on its own run of vias, and the two met3 buses carry the whole load. A heavy load widens the buses, which pushes the straps and the top edge of the cell up.
+
+The widest source strip sets the load limit. At L 0.35 um one region carries at most 0.871 mA, so the array carries at most 0.436 mA per finger. Any array of 24 fingers or more carries 10 mA, and the default of 36 fingers carries up to 15.67 mA. A larger load is refused by `Params.check()` with a message that gives the least number of fingers for it. A longer gate widens the pitch and with it the limit. Vias are not sized, because the estimates give no current per cut.
 
 | Port | Layer | Net |
 | --- | --- | --- |
-| VIN | met3 | sources, body, n-well and the dummies |
-| VOUT | met3 | drains of every segment |
-| G | met2 | gates of every active finger |
+| VIN | met3, pin at the middle of the lower bus | sources, body, n-well and the dummies |
+| VOUT | met3, pin at the middle of the upper bus | drains of every segment |
+| G | met2, pad at the left end above the row | gates of every active finger |
 
-| Cell | Fingers | Area (um2) | Wiring (fF) |
-| --- | --- | --- | --- |
-| pass_array_f7_n36_s6 | 6 segments of 6 fingers, 7 um | 1150.4 | 252.5 |
-| pass_array_f5_n8_s2 | 2 segments of 4 fingers, 5 um, sized for 1 mA | 214.6 | 47.6 |
+| Cell | Fingers | Size (um) | Area (um2) | Wiring (fF) | G-net wiring (fF) |
+| --- | --- | --- | --- | --- | --- |
+| pass_array_f7_n36_s6 | 6 segments of 6 fingers, 7 um, 5 mA | 39.26 x 9.96 | 391.0 | 174.3 | 32.8 |
+| pass_array_f7_n24_s4 | 4 segments of 6 fingers, 7 um, 5 mA | 27.62 x 9.96 | 275.1 | 121.0 | 22.1 |
+| pass_array_f5_n8_s2 | 2 segments of 4 fingers, 5 um, 1 mA | 12.10 x 7.96 | 96.3 | 36.1 | 6.7 |
+
+The wiring column is signoff's total of the extracted capacitance. The G-net column sums the extracted capacitors with one terminal on G or a piece of it (for the reference, 12 capacitors, mostly to VIN and VOUT). It equals the extracted minus the schematic off-state gate capacitance of the table below to within 0.1 fF.
 
 ### Measured figures
 
-On-resistance is measured with source and body at the corner's supply, the drain 0.2 V below it and the gate at 0.05 V (bench `passarray`). Leakage is measured with the gate on VIN and VOUT held at 1.2 V (bench `passleak`).
+On-resistance is measured with source and body at the corner's supply, the drain 0.2 V below it and the gate at 0.05 V (benches `passarray`, `passarray_n24`, `passarray_f5`). Leakage is measured with the gate on VIN and VOUT held at 1.2 V (bench `passleak`). The gate capacitance is taken from the imaginary part of the gate current in a 1 MHz AC analysis, with VIN and VOUT on ideal sources (benches `passgate`, `passgate_n24`, `passgate_f5`). It is measured on (as in the on-resistance bench), off (gate on VIN, VOUT at 1.2 V) and at full load (the gate level that gives the cell's `load_ma` into VOUT at 1.2 V).
 
 | Figure | tt | ss_hot_low | ff_hot_high | Row |
 | --- | --- | --- | --- | --- |
-| R_on x W, reference, extracted (ohm um) | 5270 | 8445 | 5230 | pass_resistance, at most 10000, met |
+| R_on x W, reference, extracted (ohm um) | 5143 | 8314 | 5101 | pass_resistance, at most 10000, met |
 | R_on x W, reference, schematic (ohm um) | 4474 | 7621 | 4427 | none |
-| R_on x W, 5 um fingers, extracted (ohm um) | 5201 | 8493 | 5154 | pass_resistance_f5 (stretch), met |
+| R_on x W, 24 fingers, extracted (ohm um) | 5128 | 8300 | 5086 | pass_resistance_n24 (stretch), met |
+| R_on x W, 5 um fingers, extracted (ohm um) | 5164 | 8457 | 5117 | pass_resistance_f5 (stretch), met |
+| gate capacitance on, reference (pF) | 0.762 | 0.737 | 0.764 | none |
+| gate capacitance at 5 mA, reference (pF) | 0.569 | 0.722 | 0.575 | none |
+| gate capacitance off, reference (pF) | 0.234 | 0.236 | 0.246 | none |
+| gate capacitance on, 24 fingers (pF) | 0.508 | 0.492 | 0.509 | none |
+| gate capacitance at 5 mA, 24 fingers (pF) | 0.387 | out of reach | 0.390 | none |
+| gate capacitance off, 24 fingers (pF) | 0.156 | 0.157 | 0.164 | none |
+| gate capacitance on, 5 um fingers (pF) | 0.123 | 0.119 | 0.123 | none |
+| gate capacitance at 1 mA, 5 um fingers (pF) | 0.094 | out of reach | 0.094 | none |
+| gate capacitance off, 5 um fingers (pF) | 0.039 | 0.039 | 0.041 | none |
 | leakage into 1.2 V, reference (uA) | | | 19.4 | pass_leakage (stretch), at most 20, met |
 | leakage per width, 7 um fingers (nA/um) | | | 77.0 | pass_leakage_per_um (stretch), at most 80, met |
 | leakage per width, 5 um fingers (nA/um) | | | 83.2 | pass_leakage_per_um_f5 (stretch), at most 80, missed |
 
-The schematic row comes from `signoff sim signoff/prims.toml passarray --schematic` at each corner on commit a957842. The difference between the extracted and schematic reference is 3.2 ohm at tt and 3.3 ohm at ss_hot_low, the part of R_on that the straps, vias and contacts add. A hand estimate from the kit's extraction values gives 2.4 ohm: 1.5 ohm from the licons on p-diff (585 ohm each, 40 to a region), 0.5 ohm from the two met3 spines fed from their top ends, and about 0.4 ohm from mcons, via1s, straps, bars and diffusion. That budget is inside the 4 ohm that the dropout budget allows for the path from the VIN pin to the VOUT pin.
+The rows without a specification row come from `signoff sim signoff/prims.toml BENCH --corner CORNER` on commit 8d0242b, with `--schematic` for the schematic row. At ss_hot_low the 24-finger cell can't reach 5 mA, nor the 5 um cell 1 mA, with 0.2 V across it, so those benches print no figure at full load there. At that corner the reference needs its gate at 0.20 V for 5 mA, where the device is in triode, so its full-load figure is close to the on figure.
+
+The difference between the extracted and schematic reference is 2.65 ohm at tt and 2.75 ohm at ss_hot_low, the part of R_on that the wiring, vias and contacts add. A hand estimate from the kit's extraction values gives 1.8 ohm. Of that, 1.6 ohm comes from the licons on p-diff (585 ohm each, 40 to a region, with the current of 36 fingers shared by 18 source and 18 drain regions), 0.07 ohm from the two met3 buses (38.1 um by 4.19 um at 47 mohm a square, each fed at its middle), and about 0.15 ohm from mcons, via1s, the via2 banks and the strips. The estimate leaves out the diffusion and li between the contacts and the channel and is about two thirds of the measured figure. Both are inside the 4 ohm that the dropout budget allows for the path from the VIN pin to the VOUT pin.
+
+The figures hold when the LDO's wiring lands on the buses at their middle, where the pins are. A copy of the reference with both pins moved to the left end of their buses measured 5195 ohm um at tt and 8368 ohm um at ss_hot_low (a scratch build outside CI on commit 8d0242b, passarray bench through `signoff sim`), so an end-fed connection costs about 0.2 ohm.
+
+The gate capacitance is compared with a hand calculation from the model bin of pfet_01v8_lvt that covers W 7 um and L 0.35 um in the kit's continuous models (toxe 4.23 nm, so C_ox is 8.16 fF/um2, dlc -12 nm, so L is 0.374 um for capacitance, and overlaps of 0.04 fF/um). On, C_ox W L plus the overlaps gives 780 fF for 252 um against 728 fF at schematic level at tt (7% apart). At full load in saturation, two thirds of C_ox W L plus the overlaps gives 523 fF against 548 fF (5%). Off, a depletion estimate gives 250 fF against 202 fF (24%). A second simulation accounts for the figures of the bench. An operating-point run of a bare device of 6 fingers of 7 um (one segment) gives a Cgg of 31.9 fF off and 119.7 fF on. Six segments plus the 10.1 fF of overlap capacitance give 201.6 fF off and 728.3 fF on, against 201.6 fF and 728.0 fF from the bench at schematic level, so the operating-point figure leaves the overlaps out. The extracted cell adds the 33 fF of G-net wiring to each state.
 
 The leakage of 19.4 uA at ff_hot_high matches the 19 uA that the plan gives for 252 um of 7 um fingers. With VOUT held at ground instead (a working discharge switch), the same device leaks 47.6 uA at ff_hot_high (figure `leak_off_ua` of bench `passleak`).
+
+### Against the kit's device
+
+The same 252 um of pfet_01v8_lvt drawn in one call of the kit's Magic device generator (w 7, l 0.35, nf 36, guard ring, full contacts), with its source, drain and gate stripes joined ideally, measures 5399 ohm um at tt and 8578 ohm um at ss_hot_low in a 24.7 um by 9.2 um box (227 um2). The reference array is 1.72 times that area and 4.8% lower in on-resistance at tt (3.1% at ss_hot_low), with its own wiring from pin to pin included. The difference in area is the second contact column in every region, which sets the finger pitch at 0.97 um, and the n-tap ring with the VIN bar. The second column saves more resistance than the buses and straps add. A third column would widen the row by another 13.3 um, about 520 um2 in all.
 
 ## diff_pair
 
