@@ -115,7 +115,7 @@ def layout(params):
     # each inner source also reaches the VIN bus through its own via stack,
     # where the drain strips leave room for a via2 column beside them
     tap_w = min(source_w, 2 * pitch - drain_w - 2 * R["m2.2"])
-    least_tap = tech.CUTS["via2"][1] + 2 * tech.CUTS["via2"][4]
+    least_tap = R["via2.1a"] + 2 * R["via2.5"]
     # bar and straps carry one region's current sideways, since every source
     # and drain strip lands on its own run of vias up to the buses
     bar_h = max(MIN_BAR, width_for(params.region_ma, "met1"))

@@ -77,6 +77,8 @@ def test_check_and_layout_agree(fingers, segments, tmp_path):
         except ValueError as error:
             assert "fingers times segments" in str(error) and "load_ma" in str(error)
             with pytest.raises(ValueError):
+                pass_array.schematic_module(params)
+            with pytest.raises(ValueError):
                 cells.write(pass_array, params, out)
             assert list(out.iterdir()) == []
             continue
