@@ -70,7 +70,7 @@ The leakage of 19.4 uA at ff_hot_high matches the 19 uA that the plan gives for 
 
 ### Against the kit's device
 
-The same 252 um of pfet_01v8_lvt drawn in one call of the kit's Magic device generator (w 7, l 0.35, nf 36, guard ring, full contacts), with its source, drain and gate stripes joined ideally, measures 5399 ohm um at tt and 8578 ohm um at ss_hot_low in a 24.7 um by 9.2 um box (227 um2). The reference array is 1.72 times that area and 4.8% lower in on-resistance at tt (3.1% at ss_hot_low), with its own wiring from pin to pin included. The difference in area is the second contact column in every region, which sets the finger pitch at 0.97 um, and the n-tap ring with the VIN bar. The second column saves more resistance than the buses and straps add. A third column would widen the row by another 13.3 um, about 520 um2 in all.
+The measurement that opened the floorplan repair drew the same 252 um of pfet_01v8_lvt in one call of the kit's Magic device generator (w 7, l 0.35, nf 36, guard ring, full contacts), joined its source, drain and gate stripes ideally, and found 5399 ohm um at tt and 8578 ohm um at ss_hot_low in a 24.7 um by 9.2 um box (227 um2). Those figures were not run again here. Against them the reference array is 1.72 times the area and 4.8% lower in on-resistance at tt (3.1% at ss_hot_low), with its own wiring from pin to pin included. The area goes mostly to the second contact column in every region, which sets the finger pitch at 0.97 um, and that column saves more resistance than the buses and straps add. A third column would widen the row by another 13.3 um, about 520 um2 in all.
 
 ## diff_pair
 
