@@ -156,13 +156,10 @@ def layout(params):
 
     # VIN bar on the ring, sources down to it
     draw.box(cell, "met1", xi0, yi0, xi1, bar_top)
-    for index, metal in enumerate(row.metal):
-        if index % 2 == 0 and 2 <= index <= fingers - 1:
-            continue
-        inner = 1 <= index <= fingers - 1
-        width = source_w if inner else metal.width()
-        cx = (metal.left + metal.right) // 2
-        left = tech.snap_down(cx - width // 2)
+    outer = [(index, row.metal[index].width()) for index in (0, fingers)]
+    for index, width in outer + [(index, source_w) for index in range(1, fingers, 2)]:
+        metal = row.metal[index]
+        left = tech.snap_down((metal.left + metal.right) // 2 - width // 2)
         draw.box(cell, "met1", left, bar_top - 10, left + width, metal.top)
     first, last = row.metal[1], row.metal[-2]
     draw.via_stack(cell, kdb.Box((first.left + first.right) // 2, yi0,
