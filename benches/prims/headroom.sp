@@ -1,0 +1,54 @@
+gate-source voltages of the first LDO candidate's devices at their currents
+* bare kit devices, each diode-connected and fed by an ideal current; the
+* headroom budget stacks these levels at ss, 1.4 V and -40 C
+vdd vdd 0 {vdd}
+
+* native input pair at 0.25 uA a side and a 0.6 V common mode
+xpair vdd vdd cm cm tail 0 pair_nvt_w8_l0p9_abba
+vcm cm 0 0.6
+itail tail 0 0.5u
+
+* sense device, pfet_01v8_lvt 16 um / 0.35 um in a well of its own on VSNS,
+* at its largest current of 2 uA
+vsns sns 0 1.2
+isense ps 0 2u
+xsense ps ps sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+
+* sense and comparator mirrors, nfet_01v8_lvt 2 um / 1 um at 2 uA
+imirror vdd nm 2u
+xmirror nm nm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1
+
+* pull-up, reference and shunt mirrors, pfet_01v8_lvt 4 um / 1 um at 2 uA
+ipull pm 0 2u
+xpull pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
+
+* error amplifier load, pfet_01v8_lvt 4 um / 1 um at 0.25 uA a side
+iload pl 0 0.25u
+xload pl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
+
+* bias follower from VREF, nfet_03v3_nvt 8 um / 0.9 um at 0.5 uA
+ifollow fs 0 0.5u
+xfollow vdd cm fs 0 sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 nf=1
+
+* bias follower's supply mirror, pfet_01v8_lvt 4 um / 1 um at 0.5 uA
+ibias pb 0 0.5u
+xbias pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
+
+.control
+op
+let vgs_pair_mv = 1000 * (0.6 - v(tail))
+let vsg_sense_mv = 1000 * (v(sns) - v(ps))
+let vgs_mirror_mv = 1000 * v(nm)
+let vsg_pull_mv = 1000 * (v(vdd) - v(pm))
+let vsg_load_mv = 1000 * (v(vdd) - v(pl))
+let vgs_follow_mv = 1000 * (0.6 - v(fs))
+let vsg_bias_mv = 1000 * (v(vdd) - v(pb))
+echo "vgs_pair_mv = $&vgs_pair_mv"
+echo "vsg_sense_mv = $&vsg_sense_mv"
+echo "vgs_mirror_mv = $&vgs_mirror_mv"
+echo "vsg_pull_mv = $&vsg_pull_mv"
+echo "vsg_load_mv = $&vsg_load_mv"
+echo "vgs_follow_mv = $&vgs_follow_mv"
+echo "vsg_bias_mv = $&vsg_bias_mv"
+.endc
+.end
