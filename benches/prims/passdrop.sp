@@ -1,7 +1,8 @@
 pass_array reference at the LDO's dropout point, ss and 85 C
 * VOUT is 1% under 1.2 V and VIN 200 mV above it; the drain sits the top-level
-* wiring allowance rtop above VOUT, so the array itself sees the rest of the drop
-.param vin_do = 1.388
+* wiring allowance rtop above VOUT, so the array itself sees the rest of the drop.
+* Every corner's supply lies above the dropout point, which holds VIN at 1.388 V.
+.param vin_do = {min(vdd, 1.388)}
 .param vout_do = 1.188
 .param rtop = 1
 .param iload = 5m
