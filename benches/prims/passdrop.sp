@@ -10,6 +10,9 @@ xdut vin vd g pass_array_f7_n36_s6
 vin vin 0 {vin_do}
 vd vd 0 {vout_do + iload * rtop}
 vg g 0 0.1
+* a second copy carries the full load, for the reference's own drop at 5 mA
+xload vin vl g pass_array_f7_n36_s6
+iload vl 0 {iload}
 .control
 * gate at 0.05 V and at the driver's greatest low level, 0.1 V
 dc vg 0.05 0.1 0.05
@@ -18,9 +21,13 @@ let drop_mv = 1000 * (v(vin)[1] - v(vd)[1])
 let wmin_um = 252 * 5e-3 / id[1]
 let wmin_50_um = 252 * 5e-3 / id[0]
 let ron_ohm_um = 252 * (drop_mv / 1000) / id[1]
+let drop_5m_mv = 1000 * (v(vin)[1] - v(vl)[1])
+let drop_5m_50_mv = 1000 * (v(vin)[0] - v(vl)[0])
 echo "drop_mv = $&drop_mv"
 echo "wmin_um = $&wmin_um"
 echo "wmin_50_um = $&wmin_50_um"
 echo "ron_ohm_um = $&ron_ohm_um"
+echo "drop_5m_mv = $&drop_5m_mv"
+echo "drop_5m_50_mv = $&drop_5m_50_mv"
 .endc
 .end
