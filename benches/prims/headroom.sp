@@ -13,6 +13,9 @@ itail tail 0 0.5u
 vsns sns 0 1.2
 isense ps 0 2u
 xsense ps ps sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+* the same device with its body on VIN instead
+isensevin pv 0 2u
+xsensevin pv pv sns vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 
 * sense and comparator mirrors, nfet_01v8_lvt 2 um / 1 um at 2 uA
 imirror vdd nm 2u
@@ -38,6 +41,7 @@ xbias pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
 op
 let vgs_pair_mv = 1000 * (0.6 - v(tail))
 let vsg_sense_mv = 1000 * (v(sns) - v(ps))
+let vsg_sense_vin_mv = 1000 * (v(sns) - v(pv))
 let vgs_mirror_mv = 1000 * v(nm)
 let vsg_pull_mv = 1000 * (v(vdd) - v(pm))
 let vsg_load_mv = 1000 * (v(vdd) - v(pl))
@@ -45,6 +49,7 @@ let vgs_follow_mv = 1000 * (0.6 - v(fs))
 let vsg_bias_mv = 1000 * (v(vdd) - v(pb))
 echo "vgs_pair_mv = $&vgs_pair_mv"
 echo "vsg_sense_mv = $&vsg_sense_mv"
+echo "vsg_sense_vin_mv = $&vsg_sense_vin_mv"
 echo "vgs_mirror_mv = $&vgs_mirror_mv"
 echo "vsg_pull_mv = $&vsg_pull_mv"
 echo "vsg_load_mv = $&vsg_load_mv"
