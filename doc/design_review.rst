@@ -78,22 +78,22 @@ A finding is high when it would let a binding row of the specification fail or g
      - A standard-threshold input pair can't bias at the 0.6 V common mode. At ss, 1.4 V and 10 uA a side the tail of an nfet_01v8 pair sits at -67 mV at 85 C and -121 mV at -40 C, and that of a pfet_01v8 pair at 1.62 V and 1.76 V.
      - high
      - The input pair is nfet_03v3_nvt inside its model bins (L 0.5 to 0.908 um), and cascodes go only where the headroom budget at ss_cold_low allows.
-     - Headroom budget of step 3a and every LDO bench at ss_cold_low. Bench pairoffset_nvt prints the native pair's gate-source voltage, 199.7 mV extracted at ss, 1.4 V, -40 C and 10 uA a side (see doc/primitives.md).
+     - The headroom budget in doc/ldo.md, from benches headroom and mirror_sweep at ss_cold_low on commit 14a177f. The tail sits at 0.520 V against the cascode tail's floor of 0.19 V, a cascoded load would leave the pair 46 mV, so the load is a simple mirror, and the amplifier's output keeps 114 mV over its swing limit. Stretch row pair_nvt_vgs (199.7 mV at ss_cold_low and 10 uA a side, at most 300 mV) at the four corners of the LDO in signoff/prims.toml. Every LDO bench at ss_cold_low from step 3a part 2.
    * - R14
      - A follower can't pull the pass gate to its low level. A pfet follower stops at its VSG, 1.02 V at ss and 85 C, where 5 mA needs the gate at 0.25 V.
      - high
      - The driver pulls down with a common-source NMOS. An nvt follower may pull up only.
-     - Row dropout at ss_hot_low and ss_cold_low, and the gate's low level printed by the dropout bench (step 3a). Not built yet.
+     - The dropout budget in doc/ldo.md (bench passdrop at ss_hot_low on commit 14a177f) with the gate at 0.1 V and at 0.05 V. 252 um leaves 13.7 mV at 0.1 V. The first candidate pulls G down with a common-source nfet and a class-B nfet, and in dropout nothing pulls it up. Row dropout at ss_hot_low and ss_cold_low and the gate's low level printed by the dropout bench (step 3a part 2). Not built yet.
    * - R15
      - The zero-load current grows as the pass gate settles below VIN. At ff and 85 C the bare 252 um device carries 18.8, 22.2, 26.2 and 41.9 uA with its gate 0, 10, 20 and 50 mV below VIN.
      - high
      - The zero-load gate level is held within 10 mV of VIN at ff_hot_high, the shunt turns on inside that window, and the quiescent budget counts the pass current at that level.
-     - Quiescent budget of step 3a, the iq bench's print of the gate's distance from VIN, and row quiescent at ff_hot_high. Not built yet.
+     - The quiescent budget in doc/ldo.md. At the 10 mV bound the reference carries 22.92 uA (bench passleak_gate at ff_hot_high, commit 14a177f), and the total is 28.76 uA, 1.24 uA under the row. The iq bench's print of the gate's distance from VIN and row quiescent at ff_hot_high (step 3a part 2). Not built yet.
    * - R16
      - A Miller-compensated two-stage candidate is too slow. A 4.9 mA ramp in 100 ns into 100 pF needs a loop natural frequency of at least 9e7 rad/s, while a Miller loop stable at 45 deg crosses below 2.5e7 rad/s at 0.1 mA and needs about 30 us to enable with a 1 uA divider.
      - high
      - No candidate puts a Miller capacitor on the gate node, and each candidate's step and enable response is worked by hand first.
-     - The load-step budget of step 3a and rows load_undershoot and enable_settle at schematic level. Not built yet.
+     - The load-step and enable budgets in doc/ldo.md. The first candidate needs 185 uS from VSNS into G at 0.1 mA (bench passswing at ss_hot_low, commit 14a177f) and runs its sense device at 1.25 uA, which gives 1.01e8 rad/s and 48 mV by hand. Enable takes 3.55 us by hand at ss_cold_low. Rows load_undershoot and enable_settle at schematic level (step 3a part 2). Not built yet.
    * - C1
      - The shutdown row passes when VOUT is not discharged. Bench passfloat at ff_hot_high lets VOUT float to 1.79 V while VIN draws 0.90 uA, inside the 1 uA shutdown_current row.
      - high
