@@ -9,17 +9,18 @@ The first candidate is the follower core of the plan. A sense device MC (pfet_01
 | Part | Devices | Current at tt |
 | --- | --- | --- |
 | pass device | pass_array_f7_n36_s6, 252 um of pfet_01v8_lvt at L 0.35 um | load |
-| sense device MC | pfet_01v8_lvt 16 um / 0.35 um in an n-well of its own on VSNS | the pull-down current / 8 (44 nA at zero load, 1.3 uA at 0.1 mA, 2 uA at most) |
+| sense device MC | pfet_01v8_lvt 16 um / 0.35 um in an n-well of its own on VSNS | the pull-down current / 8 (31 nA at tt and zero load, 1.2 uA at 0.1 mA, 2 uA at most) |
 | sense mirrors | nfet_01v8_lvt 2 um / 1 um units, pfet_01v8_lvt 4 um / 1 um units, p-channel ratio 1:8 into G | 2 x MC |
-| gate pull-down | nfet, 0.25 uA fixed plus a load-adaptive part of 10% of the pass current, clamped at 16 uA | 0.25 uA plus load / 10 |
-| load sensing | pfet_01v8_lvt replica of 1/100 of the pass device, gate on G, into an nfet diode that sets the adaptive part | load / 100 |
+| gate pull-down | nfet, 0.25 uA fixed plus 14 times the replica's current above a 0.3 uA threshold, clamped at 16 uA | 0.25 uA, 10 uA at 0.1 mA |
+| load sensing | pfet_01v8_lvt replica of 1/100 of the pass device, gate on G, into an nfet diode that carries a fixed 0.3 uA sink, so the adaptive parts start at 30 uA of pass current | pass current / 100 |
+| inner-loop damping | a 0.4 pF mim_array capacitor from VSNS into the source of a p-channel current buffer whose drain joins the sense diode, with a matched sink that takes its standing current out again, biased like the adaptive pull-down at 7 times the replica's current above the threshold | none at zero load, 4.9 uA at 0.1 mA |
 | slew-rate enhancer | a current comparator (a mirror of MC's current against a fixed 0.125 uA) that turns on a class-B nfet on G when MC's current falls below the reference | 0.125 uA |
 | shunt and clamp | an nfet from VSNS to VSS, 64 times a diode fed by a further copy of MC's current less a 0.125 uA threshold, and a pfet_01v8_lvt clamp (8 um / 0.35 um) from VIN to G that the same diode turns on through an inverting stage of 0.125 uA | off in regulation |
 | error amplifier | nfet_03v3_nvt pair (VREF against VSNS / 2), nfet cascode tail, pfet_01v8_lvt mirror load, output VC with a 1 pF mim_array capacitor | 0.5 uA tail |
 | bias | an nfet_03v3_nvt follower from VREF onto a 1.2 Mohm poly resistor, mirrored | 0.5 uA |
 | divider | two 600 kohm arms of the `divider` generator, VSNS to VSS, MID to the amplifier | 1 uA |
 
-The shunt draws current only when MC's current exceeds the threshold, which happens at zero load when the pass leakage exceeds the divider and MC's own current. The pull-up mirror alone cannot hold G near VIN there. Its output runs in weak inversion at eight times MC's current, about 4.8 uA, against 2.67 uA of pull-down at ff_hot_high, so it would leave G some 25 mV under VIN and let about 28.5 uA through the pass device. The clamp turns on together with the shunt and ties G to VIN, so G sits 1.4 mV under VIN by hand (2.67 uA through 521 ohm of clamp in triode). The class-B nfet and the adaptive pull-down carry the gate through a load step, and the shunt clears an overshoot at zero load, because the divider alone discharges 100 pF far too slowly. With EN low, a pfet pulls G to VIN, the follower and VC are pulled to VSS, so every bias is off, and an nfet from VSNS to VSS discharges VOUT.
+The shunt draws current only when MC's current exceeds the threshold, which happens at zero load when the pass leakage exceeds the divider and MC's own current. The pull-up mirror alone cannot hold G near VIN there. Its output runs in weak inversion at eight times MC's current, a few microamps, so against a pull-down of the same order it would leave G tens of millivolts under VIN (25 mV for 4.8 uA against 2.67 uA at ff_hot_high), where the pass device conducts over 28 uA. The clamp turns on together with the shunt and ties G to VIN, so G sits 0.2 mV under VIN by hand (the fixed 0.38 uA of pull-down through 521 ohm of clamp in triode). The class-B nfet and the adaptive pull-down carry the gate through a load step, and the shunt clears an overshoot at zero load, because the divider alone discharges 100 pF far too slowly. The adaptive parts follow the pass current only above 30 uA, so the leakage of the pass device at zero load does not raise them. With EN low, a pfet pulls G to VIN, the follower and VC are pulled to VSS, so every bias is off, and an nfet from VSNS to VSS discharges VOUT.
 
 The bare-device figures of this table come from the bench `headroom`. Every current that is set by the bias scales with it across the corners (below), and so do the thresholds.
 
@@ -56,23 +57,24 @@ The currents that the candidate draws from VIN beside the pass device are set by
 | bias, 0.5 uA at tt | 0.76 | design value x 1.52 |
 | error amplifier tail, 0.5 uA at tt | 0.76 | design value x 1.52 |
 | gate pull-down, fixed part, 0.25 uA at tt | 0.38 | design value x 1.52 |
-| gate pull-down, adaptive part, 10% of the pass current | 2.29 | 0.10 x 22.92 |
-| load-sensing replica, 1/100 of the pass current | 0.23 | 0.01 x 22.92 |
+| gate pull-down, adaptive part | 0 | the replica's 0.23 uA lies under the 0.46 uA threshold |
+| inner-loop damping buffer | 0 | as the adaptive part |
+| load-sensing replica, 1/100 of the pass current | 0.23 | 0.01 x 22.92, into the threshold sink |
 | slew-rate comparator reference, 0.125 uA at tt | 0.19 | design value x 1.52 |
 | clamp driver, 0.125 uA at tt | 0.19 | design value x 1.52 |
 | shunt drive, two copies of MC's current (0.52 uA) | 1.04 | MC = 0.19 + (22.92 - 1.35 - MC) / 64 |
-| total | 28.76 | |
-| margin to 30 uA | 1.24 | |
+| total | 26.47 | |
+| margin to 30 uA | 3.53 | |
 
-The stated margin is 1.24 uA (4.1%) at the R15 bound. The clamp's gate level of 1.4 mV under VIN gives 19.87 uA of pass current and a total of 25.28 uA, a margin of 4.72 uA. The iq bench of the next part prints the gate's distance from VIN, so that the second figure is measured rather than estimated. The shunt itself (21.05 uA) is part of the pass current and adds nothing.
+The stated margin is 3.53 uA (11.8%) at the R15 bound. The clamp's gate level of 0.2 mV under VIN gives 19.46 uA of pass current and a total of 22.87 uA, a margin of 7.13 uA. The iq bench of the next part prints the gate's distance from VIN, so that the second figure is measured rather than estimated. The shunt itself (21.05 uA) is part of the pass current and adds nothing. Without the threshold, the adaptive parts would have to be 9.6% and 4.8% of the pass current to give the same currents at 0.1 mA, which would add 3.30 uA here and leave a margin of 0.23 uA.
 
-With every line scaled with the width, the quiescent row holds up to 264.0 um of pass device at the R15 bound, or 254.3 um with 1 uA of margin.
+With every line scaled with the width, the quiescent row holds up to 289.3 um of pass device at the R15 bound, or 278.8 um with 1 uA of margin.
 
 ### Pass width
 
-The window runs from 224.1 um (dropout, gate at 0.05 V) or 237.5 um (gate at 0.1 V) to 254.3 um (quiescent current with 1 uA of margin). The pass array takes fingers in even counts per segment, so 224 um (32 fingers) sits on the edge and 252 um (36 fingers in six segments of six, the reference cell pass_array_f7_n36_s6) is the choice. It leaves 13.7 mV of dropout margin with the gate at 0.1 V (24.9 mV at 0.05 V) and 1.24 uA of quiescent margin at the R15 bound. Every figure of the reference cell applies to the design without scaling.
+The window runs from 224.1 um (dropout, gate at 0.05 V) or 237.5 um (gate at 0.1 V) to 278.8 um (quiescent current with 1 uA of margin). The pass array takes fingers in even counts per segment, so 224 um (32 fingers) sits on the edge and 252 um (36 fingers in six segments of six, the reference cell pass_array_f7_n36_s6) is the choice. It leaves 13.7 mV of dropout margin with the gate at 0.1 V (24.9 mV at 0.05 V) and 3.53 uA of quiescent margin at the R15 bound. Every figure of the reference cell applies to the design without scaling.
 
-The two rows pull hard against each other. The quiescent margin is smaller than either the adaptive pull-down (2.29 uA) or the bias currents (2.09 uA at this corner), so part 2 must hold those at their design values or below, and the load-step line below sets how far the adaptive part can shrink.
+A wider array would buy dropout margin at the cost of quiescent margin, but 38 fingers cannot be split into segments of an even count other than two fingers each, and 40 fingers (280 um) leave 0.9 uA. The threshold of the adaptive parts is what makes the window this wide, so part 2 must show it in the iq bench at ff_hot_high.
 
 ### Headroom at ss_cold_low
 
@@ -96,13 +98,13 @@ At ff_hot_high the same paths have more room. The pair's VGS is -107.6 mV, MC's 
 
 A load ramp of 4.9 mA in 100 ns into 100 pF stays within 60 mV only if r / (C w0^2) < 60 mV, with r = 4.9e4 A/s. This needs a loop natural frequency w0 of at least 9.04e7 rad/s (14.4 MHz). A loop without integral action would have to follow the ramp with at most 60 mV x 100 pF / 4.9 mA = 1.22 ns of lag, which would take 82 mS of loop transconductance, so the inner loop integrates on G.
 
-For the candidate, w0^2 = k gm_MC gm_p / (C_G C_L) at the start of the step, where gm_p is least. At ss_hot_low and 0.1 mA the pass device has gm_p = 1.318 mS and a gate capacitance of 0.298 pF (passswing, extracted). The needed k gm_MC is 185 uS, so with k = 8 the sense device needs 23.1 uS, which is 1.0 uA in weak inversion (slope factor 1.4, kT/q 30.9 mV at 85 C). The candidate runs MC at 1.25 uA at 0.1 mA, which gives w0 = 1.01e8 rad/s and 48 mV by the same formula, and so puts 10 uA of pull-up and pull-down on G at that load. That is where the adaptive part of 10% of the pass current comes from. gm_p grows along the ramp, which only helps.
+For the candidate, w0^2 = k gm_MC gm_p / (C_G C_L) at the start of the step, where gm_p is least. At ss_hot_low and 0.1 mA the pass device has gm_p = 1.318 mS and a gate capacitance of 0.298 pF (passswing, extracted). The needed k gm_MC is 185 uS, so with k = 8 the sense device needs 23.1 uS, which is 1.0 uA in weak inversion (slope factor 1.4, kT/q 30.9 mV at 85 C). The candidate runs MC at 1.24 uA at 0.1 mA, which gives w0 = 1.01e8 rad/s and 48 mV by the same formula, and so puts 9.9 uA of pull-up and pull-down on G at that load (0.26 uA fixed and 14 times the replica's 1.0 uA less the 0.31 uA threshold at ss_hot_low). gm_p grows along the ramp, which only helps.
 
 The gate must also be slewed. From 0.1 mA to 5 mA at ss_hot_low the gate moves 834 mV (from 1.037 V to 0.203 V), which moves 0.467 pC. Over the 100 ns edge that is 4.67 uA on average. At the light end, where gm_p is least, the gate must move at r / gm_p, which takes 11.1 uA into 0.298 pF. The 10 uA of class-A pull-down covers the average, and the class-B nfet covers the peak. At the other corners the charge is smaller (0.233 pC at tt, 0.280 pC at ff_hot_high, 0.285 pC at ss_cold_low) and the peak is 7.4 to 10.7 uA.
 
 As a check, 0.467 pC over 834 mV is an average gate capacitance of 0.56 pF, between the 0.298 pF at 0.1 mA and the 0.722 pF at 5 mA (passgate, ss_hot_low). The gm_p of 1.318 mS matches moderate inversion by hand: 0.1 mA in 252 um / 0.35 um of pfet_01v8_lvt is an inversion coefficient near 0.9, where gm / I is about 14 per volt, so 1.4 mS.
 
-G and VOUT are both integrating nodes, so the inner loop needs a zero near w0 for damping. A capacitor from VSNS into the sense diode would give the zero at gm_MC / C_f (0.36 pF for a damping factor of 0.7), but the diode's own pole at gm_diode / (C_f + C_gs), about 6e7 rad/s at 1.25 uA, falls below w0. Where the zero comes from, and what it costs in current, is open for part 2, and its answer moves the quiescent line above.
+G and VOUT are both integrating nodes, so the inner loop needs a zero near w0 for damping. A capacitor C_f from VSNS adds a current s C_f v to MC's, which the mirrors carry into G, and gives a damping factor of C_f k gm_p / (2 w0 C_G C_L), so 0.4 pF gives 0.7. The capacitor cannot land on the sense diode itself, because the diode's pole at gm / (C_f + C_gs), about 6e7 rad/s at 1.24 uA, lies below w0. It lands instead on the source of a p-channel current buffer, whose pole must sit near three times w0, which takes a gm of 120 uS and so about 5 uA at 0.1 mA. That bias follows the load like the adaptive pull-down (7 times the replica's current above the threshold, 4.8 uA at 0.1 mA) and is off at zero load. Part 2 sizes the buffer and shows the phase margin on the loop bench.
 
 ### Enable
 
