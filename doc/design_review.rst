@@ -88,12 +88,12 @@ A finding is high when it would let a binding row of the specification fail or g
      - The zero-load current grows as the pass gate settles below VIN. At ff and 85 C the bare 252 um device carries 18.8, 22.2, 26.2 and 41.9 uA with its gate 0, 10, 20 and 50 mV below VIN.
      - high
      - The zero-load gate level is held within 10 mV of VIN at ff_hot_high, the shunt turns on inside that window, and the quiescent budget counts the pass current at that level.
-     - The quiescent budget in doc/ldo.md. At the 10 mV bound the reference carries 22.92 uA (bench passleak_gate at ff_hot_high, commit 14a177f), and the total is 28.76 uA, 1.24 uA under the row. The iq bench's print of the gate's distance from VIN and row quiescent at ff_hot_high (step 3a part 2). Not built yet.
+     - The quiescent budget in doc/ldo.md. At the 10 mV bound the reference carries 22.92 uA (bench passleak_gate at ff_hot_high, commit 14a177f), and the total is 26.47 uA, 3.53 uA under the row, because the adaptive currents start only above 30 uA of pass current. The iq bench's print of the gate's distance from VIN and row quiescent at ff_hot_high (step 3a part 2). Not built yet.
    * - R16
      - A Miller-compensated two-stage candidate is too slow. A 4.9 mA ramp in 100 ns into 100 pF needs a loop natural frequency of at least 9e7 rad/s, while a Miller loop stable at 45 deg crosses below 2.5e7 rad/s at 0.1 mA and needs about 30 us to enable with a 1 uA divider.
      - high
      - No candidate puts a Miller capacitor on the gate node, and each candidate's step and enable response is worked by hand first.
-     - The load-step and enable budgets in doc/ldo.md. The first candidate needs 185 uS from VSNS into G at 0.1 mA (bench passswing at ss_hot_low, commit 14a177f) and runs its sense device at 1.25 uA, which gives 1.01e8 rad/s and 48 mV by hand. Enable takes 3.55 us by hand at ss_cold_low. Rows load_undershoot and enable_settle at schematic level (step 3a part 2). Not built yet.
+     - The load-step and enable budgets in doc/ldo.md. The first candidate needs 185 uS from VSNS into G at 0.1 mA (bench passswing at ss_hot_low, commit 14a177f) and runs its sense device at 1.24 uA, which gives 1.01e8 rad/s and 48 mV by hand. Enable takes 3.55 us by hand at ss_cold_low. Rows load_undershoot and enable_settle at schematic level (step 3a part 2). Not built yet.
    * - C1
      - The shutdown row passes when VOUT is not discharged. Bench passfloat at ff_hot_high lets VOUT float to 1.79 V while VIN draws 0.90 uA, inside the 1 uA shutdown_current row.
      - high
