@@ -1,0 +1,50 @@
+import pytest
+
+from bench_runner import ROOT, BenchError, run as run_deck
+
+DECK = ROOT / "benches" / "prims" / "headroom.sp"
+CASES = ROOT / "tests" / "cases" / "headroom_bench"
+KIT = {"vsg_sense_mv": ("sense_ua", 2), "vgs_mirror_mv": ("mirror_ua", 2),
+       "vsg_pull_mv": ("pull_ua", 2), "vsg_load_mv": ("load_ua", 0.25),
+       "vgs_follow_mv": ("follow_ua", 0.5), "vsg_bias_mv": ("bias_ua", 0.5)}
+WANTED = ("vgs_pair_mv", *KIT)
+
+
+def run(case, tmp_path):
+    """The headroom deck on a stand-in of the native pair, with the kit's tt models."""
+    return run_deck(DECK, CASES / case, tmp_path, WANTED, models=True)
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    return run("pair.spice", tmp_path_factory.mktemp("headroom"))
+
+
+def test_pair_reads_its_gate_source_drop(figures):
+    # 0.25 uA a side over 5 uA/V
+    assert figures["vgs_pair_mv"] == pytest.approx(1000 * (0.21 + 0.25 / 5), rel=1e-5)
+
+
+@pytest.mark.parametrize("name", [name for name in KIT if name != "vgs_follow_mv"])
+def test_kit_device_levels_are_sane_at_tt(figures, name):
+    assert 200 < figures[name] < 800
+
+
+def test_native_follower_level_is_sane_at_tt(figures):
+    # the native device's threshold sits near 0 V, so its level may be either side of it
+    assert -200 < figures["vgs_follow_mv"] < 300
+
+
+def test_each_kit_device_carries_its_bench_current_at_the_printed_level(figures, tmp_path):
+    levels = tmp_path / "levels.spice"
+    levels.write_text("".join(f".param {name} = {figures[name]}\n" for name in KIT))
+    currents = run_deck(CASES / "levels.sp", levels, tmp_path,
+                        [current for current, _ in KIT.values()], models=True)
+    for current, expected_ua in KIT.values():
+        assert currents[current] == pytest.approx(expected_ua, rel=1e-3)
+
+
+def test_missing_pair_fails(tmp_path):
+    with pytest.raises(BenchError, match="pair_nvt_w8_l0p9_abba"):
+        run("renamed.spice", tmp_path)
+
