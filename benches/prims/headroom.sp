@@ -3,8 +3,10 @@ gate-source voltages of the first LDO candidate's devices at their currents
 * headroom budget stacks these levels at ss, 1.4 V and -40 C
 vdd vdd 0 {vdd}
 
-* native input pair at 0.25 uA a side and a 0.6 V common mode
-xpair vdd vdd cm cm tail 0 pair_nvt_w8_l0p9_abba
+* native input pair at 0.25 uA a side and a 0.6 V common mode, its drains fed
+* through a meter so that an open pair prints no drop
+vdrain vdd pd 0
+xpair pd pd cm cm tail 0 pair_nvt_w8_l0p9_abba
 vcm cm 0 0.6
 itail tail 0 0.5u
 
@@ -39,7 +41,7 @@ xbias pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
 
 .control
 op
-let vgs_pair_mv = 1000 * (0.6 - v(tail))
+let pair_current = i(vdrain)
 let vsg_sense_mv = 1000 * (v(sns) - v(ps))
 let vsg_sense_vin_mv = 1000 * (v(sns) - v(pv))
 let vgs_mirror_mv = 1000 * v(nm)
@@ -47,7 +49,13 @@ let vsg_pull_mv = 1000 * (v(vdd) - v(pm))
 let vsg_load_mv = 1000 * (v(vdd) - v(pl))
 let vgs_follow_mv = 1000 * (0.6 - v(fs))
 let vsg_bias_mv = 1000 * (v(vdd) - v(pb))
-echo "vgs_pair_mv = $&vgs_pair_mv"
+* an open pair would leave the tail near ground and read as a 600 mV drop
+if pair_current < 0.495u
+  echo "note: the pair carries $&pair_current A of its 0.5 uA tail"
+else
+  let vgs_pair_mv = 1000 * (0.6 - v(tail))
+  echo "vgs_pair_mv = $&vgs_pair_mv"
+end
 echo "vsg_sense_mv = $&vsg_sense_mv"
 echo "vsg_sense_vin_mv = $&vsg_sense_vin_mv"
 echo "vgs_mirror_mv = $&vgs_mirror_mv"

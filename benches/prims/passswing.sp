@@ -13,8 +13,9 @@ let vgate = v(g)
 let idrain = i(vout)
 let light = mean(idrain ge 0.1m) * length(idrain) - 1
 let heavy = mean(idrain ge 5m) * length(idrain) - 1
-if heavy < 0
-  echo "note: 5 mA is out of reach with the gate at 0 V"
+let last = length(idrain) - 1
+if heavy < 0 or light >= last
+  echo "note: 5 mA is out of reach with the gate at 0 V, or 0.1 mA flows with the gate at 1.8 V"
 else
   let vg_light = vgate[light] + (idrain[light] - 0.1m) * (vgate[light + 1] - vgate[light]) / (idrain[light] - idrain[light + 1])
   let vg_heavy = vgate[heavy] + (idrain[heavy] - 5m) * (vgate[heavy + 1] - vgate[heavy]) / (idrain[heavy] - idrain[heavy + 1])

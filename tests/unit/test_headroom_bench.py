@@ -44,8 +44,6 @@ def test_each_kit_device_carries_its_bench_current_at_the_printed_level(figures,
         assert currents[current] == pytest.approx(expected_ua, rel=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="the deck does not check that the pair carries the tail "
-                   "current, so an open pair reads as a drop of 600 mV with the tail node near 0 V")
 def test_pair_without_current_prints_no_drop(tmp_path):
     figures = run_deck(DECK, CASES / "open.spice", tmp_path, KIT, models=True)
     assert "vgs_pair_mv" not in figures

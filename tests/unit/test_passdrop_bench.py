@@ -4,7 +4,7 @@ from bench_runner import ROOT, BenchError, run as run_deck
 
 DECK = ROOT / "benches" / "prims" / "passdrop.sp"
 CASES = ROOT / "tests" / "cases" / "passdrop_bench"
-WANTED = ("drop_mv", "wmin_um", "wmin_50_um", "ron_ohm_um")
+WANTED = ("drop_mv", "wmin_um", "wmin_50_um", "ron_ohm_um", "drop_5m_mv", "drop_5m_50_mv")
 
 
 def run(case, tmp_path, wanted=WANTED):
@@ -26,10 +26,15 @@ def test_widths_follow_the_current_at_each_gate_level(tmp_path):
     assert figures["wmin_50_um"] == pytest.approx(252 * 5e-3 / current_low_gate, rel=1e-5)
     assert figures["ron_ohm_um"] == pytest.approx(252 * drop / current_high_gate, rel=1e-5)
 
+    # the loaded copy carries 5 mA through 50 mS and 52.5 mS of channel; its drain
+    # is a current-fed node, which the sweep settles only to ngspice's reltol of 1.3 V
+    assert figures["drop_5m_mv"] == pytest.approx(1000 * 5e-3 / 0.05, abs=1.3)
+    assert figures["drop_5m_50_mv"] == pytest.approx(1000 * 5e-3 / 0.0525, abs=1.3)
+
 
 def test_array_without_current_prints_no_width(tmp_path):
     figures = run("no_current.spice", tmp_path, ("drop_mv",))
-    assert not {"wmin_um", "wmin_50_um", "ron_ohm_um"} & set(figures)
+    assert not {"wmin_um", "wmin_50_um", "ron_ohm_um", "drop_5m_mv", "drop_5m_50_mv"} & set(figures)
     with pytest.raises(BenchError):
         run("no_current.spice", tmp_path)
 

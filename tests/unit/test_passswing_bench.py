@@ -53,9 +53,6 @@ def test_array_short_of_full_load_prints_no_figure(tmp_path):
         run("weak.spice", tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="the deck guards only the 5 mA level; with 0.1 mA out of "
-                   "the sweep it indexes past the last point and still prints cg_light_pf, "
-                   "vg_heavy_v and a negative qg_pc and islew_ua")
 def test_array_above_light_load_with_the_gate_on_vin_prints_no_figure(tmp_path):
     assert run("leaky.spice", tmp_path, ()) == {}
 
