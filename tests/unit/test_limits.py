@@ -2,7 +2,7 @@ from dataclasses import replace
 
 import pytest
 
-from cayldo import cells
+from cayldo import cells, tech
 from cayldo.primitives import cascode_mirror, diff_pair, dummy_row, guard_ring, mim_array, pass_array
 
 PASS = pass_array.Params(name="pass_limit")
@@ -106,6 +106,17 @@ PAST += [
     (cascode_mirror, MIRROR, {"pattern": ""}, "letters AB"),
     (cascode_mirror, MIRROR, {"dummies": 0}, "dumm"),
 ]
+
+# every device of the kit, just past each edge of its model bins
+for name, device in tech.DEVICES.items():
+    PAST += [
+        (diff_pair, PAIR, {"device": name, "l": device.min_l - 5}, r"\bL\b.*minimum"),
+        (diff_pair, PAIR, {"device": name, "l": device.max_l + 5}, r"\bL\b.*models cover"),
+        (diff_pair, PAIR, {"device": name, "l": device.min_l, "w": 4 * (device.min_w - 5)},
+         "finger width.*minimum"),
+        (diff_pair, PAIR, {"device": name, "l": device.min_l, "w": 4 * (device.max_w + 5)},
+         "finger width.*models cover"),
+    ]
 
 INSIDE = [
     (pass_array, PASS, {"finger_w": 5000}),
