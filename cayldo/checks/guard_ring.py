@@ -22,6 +22,11 @@ does. Magic grows the reach as a square, so a straight line of 15 um is never
 longer than the reach it grants, and a group that passes here also passes
 Magic's check. When several rings hold a group, the ring with the nearest
 farthest point is reported and judges the group.
+
+A marker over no diffusion but over precision poly resistors (poly under
+urpm) marks a resistor group, which sits on the substrate and so needs a
+closed p-tap ring with no n-well inside it and at least one contact on it.
+The latch-up reach does not apply to poly, so no distance is measured there.
 """
 
 import argparse
@@ -52,7 +57,7 @@ class DeckError(Exception):
 class Group:
     cell: str
     marker: kdb.Box
-    kind: str                    # "n" or "p", the group's diffusion
+    kind: str                    # "n" or "p", the group's diffusion, or "r" for resistors
     ring: kdb.Box = None         # outline of the ring that judged it
     contacts: int = 0
     farthest: float = None       # nm, from the farthest diffusion point to its nearest contact
@@ -65,7 +70,7 @@ class Group:
 
     def line(self):
         where = f"{self.cell} group at {um_point(self.marker.center())} um"
-        text = f"{where}: {self.kind}-diffusion"
+        text = f"{where}: " + ("precision resistor" if self.kind == "r" else f"{self.kind}-diffusion")
         if self.ring is not None:
             text += (f", {ring_kind(self.kind)} ring {um_box(self.ring)} um with {self.contacts} "
                      "contacts")
@@ -75,7 +80,7 @@ class Group:
 
 
 def ring_kind(kind):
-    return "p-tap" if kind == "n" else "n-tap"
+    return "n-tap" if kind == "p" else "p-tap"
 
 
 def um_point(point):
@@ -133,6 +138,7 @@ def check_cell(layout, cell):
     diff, tap, nwell = region("diff"), region("tap"), region("nwell")
     nsdm, psdm = region("nsdm"), region("psdm")
     licon, li = region("licon"), region("li")
+    resistors = region("poly") & region("urpm")
     n_diff = (diff & nsdm) - nwell
     p_diff = diff & psdm & nwell
     taps = {"p": (tap & psdm) - nwell, "n": tap & nsdm & nwell}
@@ -144,7 +150,12 @@ def check_cell(layout, cell):
         group = kdb.Region(marker)
         spread = diff.overlapping(group)
         if spread.is_empty():
-            raise DeckError(f"{place}: the marker lies over no diffusion")
+            bodies = resistors.overlapping(group)
+            if bodies.is_empty():
+                raise DeckError(f"{place}: the marker lies over no diffusion and no precision resistor")
+            groups.append(judge(cell.name, marker.bbox(), "r", bodies, group + bodies, taps["p"],
+                                taps["n"], nwell, contacts))
+            continue
         n_part, p_part = spread & n_diff, spread & p_diff
         if not (spread - n_part - p_part).is_empty():
             raise DeckError(f"{place}: diffusion under the marker is neither n-diffusion under "
@@ -163,7 +174,7 @@ def judge(name, marker, kind, spread, held, own_tap, other_tap, nwell, contacts)
     if not rings:
         problem = f"no closed {ring_kind(kind)} ring holds it"
         if enclosing(other_tap, held):
-            problem += ", only an n-tap ring" if kind == "n" else ", only a p-tap ring"
+            problem += ", only a p-tap ring" if kind == "p" else ", only an n-tap ring"
         return Group(name, marker, kind, problem=problem)
 
     results = []
@@ -176,15 +187,19 @@ def judge(name, marker, kind, spread, held, own_tap, other_tap, nwell, contacts)
         if not centres:
             results.append(Group(name, marker, kind, outline, problem="no contact on the ring"))
             continue
+        if kind == "r":
+            results.append(Group(name, marker, kind, outline, len(centres)))
+            continue
         distance, point = farthest(boxes_of(spread), centres)
         problem = ""
         if distance > LIMIT:
             problem = f"past the {LIMIT / 1000:.0f} um latch-up reach of LU.{2 if kind == 'n' else 3}"
         results.append(Group(name, marker, kind, outline, len(centres), distance, point, problem))
 
-    # a ring with a problem of its well ranks last, then the nearest farthest point wins
+    # a ring with a problem of its well or contacts ranks last, then the nearest farthest point wins
     def rank(result):
-        return (result.farthest is None, result.farthest or 0.0, result.ring.area())
+        unmeasured = result.farthest is None and bool(result.problem)
+        return (unmeasured, result.farthest or 0.0, result.ring.area())
     return min(results, key=rank)
 
 
@@ -202,7 +217,7 @@ def enclosing(tap, held):
 
 def problem_of_well(kind, outline, nwell):
     inside = nwell & kdb.Region(outline)
-    if kind == "n":
+    if kind != "p":
         return "n-well inside the p-tap ring" if not inside.is_empty() else ""
     if not any((kdb.Region(outline) - kdb.Region(well)).is_empty() for well in nwell.each_merged()):
         return "the n-tap ring does not lie inside one n-well"

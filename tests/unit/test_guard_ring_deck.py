@@ -11,6 +11,7 @@ from cayldo.primitives import guard_ring as ring_generator
 R = tech.RULES
 N_PAIR = "pair_n_w8_l1_abba"
 P_PAIR = "pair_p_w16_l1_abba_baab"
+DIVIDER = "divider_w0p35_1to2"
 LICON = R["licon.1"]
 
 
@@ -118,7 +119,9 @@ def test_matched_cells_are_those_with_a_marker(built):
 def test_reference_cells_pass(built, name, capsys):
     groups = guard_ring.check_file(built[name].gds)
     assert groups and all(group.passed for group in groups)
-    assert all(group.farthest < guard_ring.LIMIT for group in groups)
+    # a resistor group has no diffusion, so no reach is measured for it
+    assert all((group.farthest is None) == (group.kind == "r") for group in groups)
+    assert all(group.farthest < guard_ring.LIMIT for group in groups if group.kind != "r")
     assert guard_ring.main([str(built[name].gds)]) == 0
     assert "PASS" in capsys.readouterr().out.splitlines()[-1]
 
@@ -412,6 +415,74 @@ def test_gds_without_marker_fails(built, tmp_path):
         with pytest.raises(guard_ring.DeckError, match="no marker"):
             guard_ring.check_file(path)
         assert guard_ring.main([str(path)]) == 1
+
+
+# resistor groups
+
+def test_resistor_group_is_judged_without_a_reach():
+    group = single(guard_ring.check_layout(drawn_cell(DIVIDER).layout))
+    assert group.kind == "r" and group.passed and group.contacts > 0
+    assert group.farthest is None and "precision resistor" in group.line()
+
+
+@pytest.mark.parametrize("where", list(GAPS))
+def test_resistor_ring_with_one_dbu_gap_fails(tmp_path, where):
+    drawn = drawn_cell(DIVIDER)
+    outer, hole = single(rings(drawn.cell))
+    # the gap boxes sit at x 7 um and y 1 um, which this ring's sides cross
+    gap = GAPS[where](outer, hole)
+    if where in ("bottom", "top"):
+        gap = kdb.Box(3000, gap.bottom, 3001, gap.top)
+    replace(drawn.cell, "tap", region(drawn.cell, "tap") - kdb.Region(gap))
+    path = write(drawn.layout, tmp_path, f"gap_{where}")
+    group = single(guard_ring.check_file(path))
+    assert not group.passed and "no closed p-tap" in group.problem
+    assert guard_ring.main([str(path)]) == 1
+
+
+def test_resistor_group_without_its_ring_fails(tmp_path):
+    drawn = drawn_cell(DIVIDER)
+    replace(drawn.cell, "tap", kdb.Region())
+    path = write(drawn.layout, tmp_path, "no_ring")
+    group = single(guard_ring.check_file(path))
+    assert not group.passed and "no closed p-tap" in group.problem
+    assert guard_ring.main([str(path)]) == 1
+
+
+def test_resistor_group_in_an_n_tap_ring_fails():
+    drawn = drawn_cell(DIVIDER)
+    outer, hole = single(rings(drawn.cell))
+    replace(drawn.cell, "nsdm", region(drawn.cell, "psdm") & kdb.Region(outer))
+    replace(drawn.cell, "psdm", kdb.Region())
+    drawn.cell.shapes(index(drawn.layout, "nwell")).insert(outer.enlarged(R["difftap.10"], R["difftap.10"]))
+    group = single(guard_ring.check_layout(drawn.layout))
+    assert not group.passed and "only an n-tap ring" in group.problem
+
+
+def test_n_well_inside_a_resistor_ring_fails():
+    drawn = drawn_cell(DIVIDER)
+    outer, hole = single(rings(drawn.cell))
+    well = kdb.Box(hole.left + 100, hole.bottom + 100, hole.left + 1100, hole.bottom + 1100)
+    drawn.cell.shapes(index(drawn.layout, "nwell")).insert(well)
+    group = single(guard_ring.check_layout(drawn.layout))
+    assert not group.passed and "n-well inside" in group.problem
+
+
+def test_resistor_ring_without_contacts_fails():
+    drawn = drawn_cell(DIVIDER)
+    outer, hole = single(rings(drawn.cell))
+    keep_contacts(drawn.cell, (outer, hole), [])
+    group = single(guard_ring.check_layout(drawn.layout))
+    assert not group.passed and "no contact" in group.problem
+
+
+def test_marker_over_poly_without_urpm_fails(tmp_path):
+    drawn = drawn_cell(DIVIDER)
+    replace(drawn.cell, "urpm", kdb.Region())
+    path = write(drawn.layout, tmp_path, "plain_poly")
+    with pytest.raises(guard_ring.DeckError, match="no precision resistor"):
+        guard_ring.check_file(path)
+    assert guard_ring.main([str(path)]) == 1
 
 
 def test_marker_over_no_diffusion_fails(tmp_path):
