@@ -5,7 +5,7 @@ import os
 import sys
 
 from . import schematic
-from .primitives import cascode_mirror, diff_pair, dummy_row, guard_ring, mim_array, pass_array
+from .primitives import cascode_mirror, diff_pair, divider, dummy_row, guard_ring, mim_array, pass_array
 
 CELLS = {
     "pass_array_f7_n36_s6": (pass_array, pass_array.Params(
@@ -52,6 +52,10 @@ CELLS = {
     "mirror_p_simple_1to1to1": (cascode_mirror, cascode_mirror.Params(
         name="mirror_p_simple_1to1to1", device="pfet_01v8", mirror_w=4000, mirror_l=2000,
         ratios=(2, 2, 2), cascode=False)),
+    "divider_w0p69_1to1": (divider, divider.Params(
+        name="divider_w0p69_1to1", w=690, unit_l=23780, upper=8, lower=8)),
+    "divider_w0p35_1to2": (divider, divider.Params(
+        name="divider_w0p35_1to2", w=350, unit_l=10000, upper=2, lower=4)),
 }
 
 
@@ -71,7 +75,7 @@ def write(generator, params, out):
 
 # cells that hold a matched group on the marker layer, which `make rings` checks
 MATCHED = ("pair_n_w8_l1_abba", "pair_p_w16_l1_abba_baab", "pair_nvt_w8_l0p9_abba", "mirror_n_1to4",
-           "mirror_p_1to2to2", "mirror_p_simple_1to1to1")
+           "mirror_p_1to2to2", "mirror_p_simple_1to1to1", "divider_w0p69_1to1", "divider_w0p35_1to2")
 
 
 def main(argv=None):

@@ -215,3 +215,76 @@ def wired_row(cell, device, finger_w, l, fingers, x0, y0):
         draw.via_stack(cell, strip, "met1", "met2")
         draw.box(cell, "met2", strip.left, strip.bottom, strip.right, d_bar.bottom + 10)
     return Wired(row, {"S": ("met1", s_bar), "G": ("met1", g_bar), "D": ("met2", d_bar)})
+
+
+# precision poly resistor
+HEAD = tech.RULES["licon.1c"] + tech.RULES["licon.8a"]   # poly beyond the body at each end
+
+
+@dataclass
+class Resistor:
+    """One drawn segment of the kit's precision poly resistor."""
+
+    body: kdb.Box            # the poly_res marker, whose length LVS reads as l
+    poly: kdb.Box            # body and both heads
+    heads: tuple             # met1 pad of the bottom head, then of the top head
+
+    @property
+    def w(self):
+        return self.body.width()
+
+    @property
+    def l(self):
+        return self.body.height()
+
+
+def check_resistor(width, l):
+    tech.resistor_model(width)
+    if l < tech.RESISTOR_MIN_L:
+        raise ValueError(
+            f"resistor length {l / 1000:.3f} um is under {tech.RESISTOR_MIN_L / 1000:.3f} um, the "
+            f"shortest body that the {tech.RESISTOR_MODEL} model covers")
+    if l % tech.GRID:
+        raise ValueError(f"resistor length {l} nm is off the {tech.GRID} nm grid")
+
+
+def poly_resistor(cell, width, l, x0, y0):
+    """A vertical segment whose body runs from (x0, y0) up by l, with a contacted head at each end.
+
+    Each head holds licon slots that start at the body's edge, as the kit's own
+    device does, under li and a column of mcons to a met1 pad. The urpm and
+    npc over a group of segments are drawn by resistor_marks.
+    """
+    check_resistor(width, l)
+    body = draw.box(cell, "poly_res", x0, y0, x0 + width, y0 + l)
+    poly = draw.box(cell, "poly", x0, y0 - HEAD, x0 + width, y0 + l + HEAD)
+    slot = R["licon.1b"]
+    xs = draw.cut_positions(x0 + R["licon.8a"], x0 + width - R["licon.8a"], slot,
+                            tech.RESISTOR_SLOT_SPACE)
+    pads = []
+    for edge, outward in ((y0, -1), (y0 + l, 1)):
+        # the slots start at the body's edge, and li and met1 reach li.5 into the body
+        for x in xs:
+            draw.box(cell, "licon", x, edge, x + slot, edge + outward * R["licon.1c"])
+        li = draw.box(cell, "li", x0, edge - outward * R["li.5"], x0 + width, edge + outward * HEAD)
+        mcon = R["ct.1"]
+        for x in draw.cut_positions(li.left + R["m1.4"], li.right - R["m1.4"], mcon, R["ct.2"]):
+            for y in draw.cut_positions(li.bottom + R["m1.5"], li.top - R["m1.5"], mcon, R["ct.2"]):
+                draw.box(cell, "mcon", x, y, x + mcon, y + mcon)
+        pads.append(draw.put(cell, "met1", li))
+    return Resistor(body, poly, tuple(pads))
+
+
+def resistor_marks(cell, extent):
+    """Urpm and npc over a group of resistor segments whose poly spans extent.
+
+    The urpm is widened about its centre to rpm.1a where the group is narrower.
+    """
+    urpm = draw.grow(extent, R["rpm.3"])
+    short = R["rpm.1a"] - urpm.width()
+    if short > 0:
+        urpm = kdb.Box(urpm.left - tech.snap_up(short // 2), urpm.bottom,
+                       urpm.right + tech.snap_up(short - short // 2), urpm.top)
+    draw.put(cell, "urpm", urpm)
+    draw.put(cell, "npc", draw.grow(extent, R["rpm.5"]))
+    return urpm

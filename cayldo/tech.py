@@ -33,6 +33,8 @@ LAYERS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "capm": (89, 44),
+    "poly_res": (66, 13),    # resistor body marker, to the edge of the head contact
+    "urpm": (79, 20),        # 2 kohm/sq poly implant
     "prbndry": (235, 4),
     "li_label": (67, 5),
     "met1_label": (68, 5),
@@ -99,6 +101,19 @@ RULES = {
     "licon.4": 90,       # diff licon spacing to npc
     "npc.1": 270,        # npc width
     "npc.2": 270,        # npc spacing
+    # precision poly resistor, with the contact rules of its heads; the KLayout
+    # deck names the urpm rules after rpm, whose values they share
+    "poly.3": 330,       # poly resistor width
+    "poly.9": 480,       # poly resistor spacing to poly, diff or tap
+    "rpm.1a": 1270,      # urpm width
+    "rpm.2": 840,        # urpm spacing
+    "rpm.3": 200,        # urpm enclosure of poly resistor
+    "rpm.4": 110,        # psdm enclosure of poly resistor
+    "rpm.5": 95,         # npc enclosure of poly resistor
+    "licon.1b": 190,     # resistor contact slot width
+    "licon.1c": 2000,    # resistor contact slot length
+    "licon.2b": 350,     # resistor contact slot spacing
+    "licon.2d": 510,     # resistor contact slot spacing to other licon
     # local interconnect
     "li.1": 170,
     "li.3": 170,
@@ -211,6 +226,28 @@ DEVICES = {
     "nfet_03v3_nvt": Device("nfet_03v3_nvt", "n", 500, 420, ("lvtn", "hvi", "lvid"), thick=True,
                             max_l=905, max_w=101000),
 }
+
+
+# The kit's 2 kohm/sq precision poly resistor is modelled at five drawn widths,
+# each its own subcircuit in the combined models (models_resistors.spice and
+# the fixed-width wrappers of the rescap folder). The model takes an effective
+# length of l - 0.0592 um and its length term assumes at least 0.5 um of it,
+# so the shortest body on the grid is 0.56 um. The model sets no longest body.
+RESISTOR_WIDTHS = {350: "0p35", 690: "0p69", 1410: "1p41", 2850: "2p85", 5730: "5p73"}
+RESISTOR_MIN_L = 560
+RESISTOR_MODEL = "sky130_fd_pr__res_xhigh_po"
+# Magic's own output spaces the head slots 0.52 um apart, more than licon.2b,
+# so a head holds no more slots than Magic would draw
+RESISTOR_SLOT_SPACE = 520
+
+
+def resistor_model(width):
+    try:
+        return f"{RESISTOR_MODEL}_{RESISTOR_WIDTHS[width]}"
+    except KeyError:
+        known = ", ".join(f"{value / 1000:.2f}" for value in RESISTOR_WIDTHS)
+        raise ValueError(f"resistor width {width / 1000:.3f} um is none of the kit's "
+                         f"{RESISTOR_MODEL} widths ({known} um)") from None
 
 
 def device(name):

@@ -19,7 +19,7 @@ KINDS = ("p", "n")
 
 # layers whose shapes a ring must clear; met2 and above may cross it
 BELOW_MET2 = ("nwell", "diff", "tap", "poly", "licon", "npc", "nsdm", "psdm", "lvtn", "hvtp", "hvi",
-              "lvid", "li", "mcon", "met1")
+              "lvid", "urpm", "poly_res", "li", "mcon", "met1")
 
 # Content to the ring's tap. Metal next to a wide ring needs m1.3ab, and the
 # content's implant edges may lie on the ring's own implant edge, which sits

@@ -1,7 +1,7 @@
 import pytest
 
 from cayldo import cells
-from cayldo.primitives import cascode_mirror, diff_pair, dummy_row, guard_ring, mim_array, pass_array
+from cayldo.primitives import cascode_mirror, diff_pair, divider, dummy_row, guard_ring, mim_array, pass_array
 
 import layout_facts as facts
 
@@ -11,7 +11,8 @@ RING_CELLS = [name for name, (generator, _) in cells.CELLS.items() if generator 
 DUMMY_CELLS = [name for name, (generator, _) in cells.CELLS.items() if generator is dummy_row]
 MIM_CELLS = [name for name, (generator, _) in cells.CELLS.items() if generator is mim_array]
 MIRROR_CELLS = [name for name, (generator, _) in cells.CELLS.items() if generator is cascode_mirror]
-MOS_CELLS = [name for name in cells.CELLS if name not in MIM_CELLS]
+DIVIDER_CELLS = [name for name, (generator, _) in cells.CELLS.items() if generator is divider]
+MOS_CELLS = [name for name in cells.CELLS if name not in MIM_CELLS + DIVIDER_CELLS]
 
 
 def test_every_generator_has_reference_cells():

@@ -2,12 +2,13 @@ import klayout.db as kdb
 import pytest
 
 from cayldo import cells, devices, draw, tech
-from cayldo.primitives import guard_ring, mim_array
+from cayldo.primitives import divider, guard_ring, mim_array
 
 import layout_facts as facts
 
-# a MIM array lies in met3 and met4 over the field and needs no tap ring
-RINGED = [name for name, (generator, _) in cells.CELLS.items() if generator is not mim_array]
+# a MIM array lies in met3 and met4 over the field and needs no tap ring; a
+# divider's ring holds no gate, so tests/unit/test_divider.py checks it
+RINGED = [name for name, (generator, _) in cells.CELLS.items() if generator not in (mim_array, divider)]
 CLOSED = ["tap", "li", "met1"]
 
 

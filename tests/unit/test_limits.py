@@ -3,7 +3,7 @@ from dataclasses import replace
 import pytest
 
 from cayldo import cells
-from cayldo.primitives import cascode_mirror, diff_pair, dummy_row, guard_ring, mim_array, pass_array
+from cayldo.primitives import cascode_mirror, diff_pair, divider, dummy_row, guard_ring, mim_array, pass_array
 
 PASS = pass_array.Params(name="pass_limit")
 PAIR = diff_pair.Params(name="pair_limit", device="nfet_01v8", w=8000, l=1000, fingers=4,
@@ -14,6 +14,7 @@ NARROW = guard_ring.RING_WIDTH
 CLEAR = guard_ring.CLEARANCE
 MIM = mim_array.Params(name="mim_limit", w=5000, l=5000, rows=2, columns=4,
                        assignment=("1221", "2112"), dummy_ring=1)
+DIVIDER = divider.Params(name="divider_limit", w=350, unit_l=2000, upper=2, lower=2, dummies=1)
 MIRROR = cascode_mirror.Params(name="mirror_limit", device="nfet_01v8", mirror_w=2000, mirror_l=2000,
                                cascode_w=4000, cascode_l=2000, ratios=(1, 4))
 
@@ -61,6 +62,16 @@ PAST = [
     (dummy_row, DUMMIES, {"fingers": 3}, "finger"),
     (dummy_row, DUMMIES, {"l": 145}, r"\bL\b"),
     (dummy_row, DUMMIES, {"device": "nokit"}, "nokit"),
+    (divider, DIVIDER, {"w": 345}, "none of the kit's"),
+    (divider, DIVIDER, {"w": 355}, "none of the kit's"),
+    (divider, DIVIDER, {"w": 5735}, "none of the kit's"),
+    (divider, DIVIDER, {"unit_l": 555}, "length.*model covers"),
+    (divider, DIVIDER, {"unit_l": 2002}, "grid"),
+    (divider, DIVIDER, {"upper": 0}, "upper arm.*at least one"),
+    (divider, DIVIDER, {"lower": 0}, "lower arm.*at least one"),
+    (divider, DIVIDER, {"upper": 1, "lower": 1}, "both counts odd"),
+    (divider, DIVIDER, {"upper": 3, "lower": 5}, "both counts odd"),
+    (divider, DIVIDER, {"dummies": 0}, "dummies"),
 ]
 
 PAST += [
@@ -160,6 +171,12 @@ INSIDE += [
     (cascode_mirror, MIRROR, {"ratios": (1, 2), "cascode": False}),
     (cascode_mirror, MIRROR, {"cascode": False, "cascode_l": 145, "cascode_w": 0}),
     (cascode_mirror, MIRROR, {"dummies": 2}),
+    (divider, DIVIDER, {"w": 690}),
+    (divider, DIVIDER, {"w": 5730}),
+    (divider, DIVIDER, {"unit_l": 560}),
+    (divider, DIVIDER, {"upper": 1, "lower": 2}),
+    (divider, DIVIDER, {"upper": 3, "lower": 2}),
+    (divider, DIVIDER, {"upper": 1, "lower": 10}),
 ]
 
 

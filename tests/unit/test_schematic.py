@@ -1,7 +1,7 @@
 import pytest
 
 from cayldo import cells, schematic, tech
-from cayldo.primitives import mim_array
+from cayldo.primitives import divider, mim_array
 
 import spice_reader
 
@@ -21,7 +21,7 @@ def test_mult_is_never_written(built, name):
 
 
 @pytest.mark.parametrize("name", [name for name, (generator, _) in cells.CELLS.items()
-                                  if generator is not mim_array])
+                                  if generator not in (mim_array, divider)])
 def test_devices_are_the_kit_model_with_w_l_nf_m(built, name):
     cell = built[name]
     _, subckt = netlist(cell)
