@@ -1,0 +1,9 @@
+* the 1:1 stand-in with MID shorted to TOP, the small one correct
+.subckt divider_w0p69_1to1 top mid bot b
+rupper top mid 1m
+rlower mid bot 600k
+.ends
+.subckt divider_w0p35_1to2 top mid bot b
+rupper top mid 150k
+rlower mid bot 300k
+.ends

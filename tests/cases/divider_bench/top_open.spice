@@ -1,0 +1,8 @@
+* the 1:1 stand-in with TOP left open, the small one correct
+.subckt divider_w0p69_1to1 top mid bot b
+rlower mid bot 600k
+.ends
+.subckt divider_w0p35_1to2 top mid bot b
+rupper top mid 150k
+rlower mid bot 300k
+.ends
