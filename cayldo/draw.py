@@ -15,7 +15,7 @@ class Drawn:
     cell: kdb.Cell
     gates: dict = field(default_factory=dict)    # role -> gate boxes over diffusion
     straps: list = field(default_factory=list)   # one per separately cut segment
-    units: dict = field(default_factory=dict)    # capacitor number -> unit boxes, 0 for dummies
+    units: dict = field(default_factory=dict)    # capacitor number or divider arm -> unit boxes
 
 
 def new_layout():
