@@ -316,11 +316,75 @@ The kit's combined model gives a unit C = ca (w + dw)(l + dw), with ca = 2.00 fF
 
 The bottom-plate parasitic is compared with Magic's nominal coefficients for metal to substrate (met3 12.37 aF/um2 and 40.99 aF/um of edge, met2 17.5 aF/um2 and 37.76 aF/um). B1 holds three met2 lanes of 39.48 um by 0.4 um, whose lower edges are free and whose upper edges face the B2 lanes 0.3 um away (47.4 um2 and 118 um of free edge, 5.30 fF). Its met3 is four plate rims, four pairs of tabs and a spine (32.5 um2), with 84.5 um of plate edge and 42.7 um of spine edge free (5.61 fF). The total of 10.9 fF is 16% above the extracted 9.44 fF. The area under the capm is missing from both, because Magic's extraction rules give the mimcap type no capacitance to substrate. It would add 12.37 aF/um2 over 100 um2, 1.24 fF, or 0.55% of C1. A scratch build with 10 um long units adds 1.78 fF to the extracted parasitic, against 2.6 fF expected for the longer rims, edges and spine alone and 3.8 fF if the area under the capm were counted.
 
+## divider
+
+A resistive divider of equal units of the kit's precision poly resistor, sky130_fd_pr__res_xhigh_po, in one row. The upper arm (A, TOP to MID) and the lower arm (B, MID to BOT) are interleaved in a pattern that reads the same from both ends (ABABABABBABABABA for 8:8, BABBAB for 2:4), so both arms have their centroid at the middle of the row. Every unit is a vertical segment of the same width and body length, with a contacted head at each end and a dummy segment at both ends of the row. Each arm runs as a series chain from its leftmost unit to its rightmost one, and consecutive units of a chain are joined head to head, alternately in the channel below the row and in the channel above it. The lower arm starts on the side where the upper one ends, so MID lies in one channel.
+
+The kit's 2 kohm/sq resistor needs about a seventh of the squares of its 300 ohm/sq one, and the 0.69 um width is used because the kit's model spreads each body by 4.64% um over the square root of its area, so the 0.35 um width would take about a quarter of the area but leave a ratio sigma near 0.6% (7 mV of VOUT), which the 18 mV row accuracy_mismatch can't carry beside the input pair.
+
+Each head is drawn as the kit's own device draws it. The poly runs 2.08 um past the body marker (poly_res, 66/13), a licon slot of 0.19 um by 2.0 um starts at the marker's edge, and li and met1 cover the head and reach 0.08 um into the body. Magic reads the poly under urpm outside the marker as the head contact and extracts the marker's length as `l`. One urpm and one npc cover the whole row, segments stand 0.48 um apart (poly.9), and the psdm fills the inside of the ring so that its edge never faces the ring's own implant across a gap. Every head rises or drops on a met1 stub to a met2 track of its net in the channel, and the three ports have full-width tracks of their own outside the links. The dummies' heads run in met1 straight to the ring. A `guard_ring` of p-tap encloses the row, and the urpm rectangle is drawn again on the marker layer 250/0, so the guard-ring rule deck judges the group.
+
+| Parameter | Default | Limit |
+| --- | --- | --- |
+| w | 690 | one of the kit's widths, 350, 690, 1410, 2850 or 5730 |
+| unit_l | 23780 | body length of one unit, at least 560 on the 5 nm grid (the model takes l - 0.0592 um as its effective length, and its length term assumes 0.5 um of that). The model sets no upper length, so none is set here |
+| upper, lower | 8, 8 | units of each arm, at least 1, not both odd (no row of two odd counts reads the same from both ends) |
+| dummies | 1 | dummy segments at each end of the row, at least 1 |
+
+| Port | Layer | Net |
+| --- | --- | --- |
+| TOP | met2, a full-width track in the channel where the upper arm starts | top of the upper arm |
+| MID | met2, a full-width track in the channel where the upper arm ends | upper and lower arm |
+| BOT | met2, a full-width track in the channel where the lower arm ends | bottom of the lower arm |
+| B | met1, bottom side of the ring | the ring, the substrate under the row, every resistor's third terminal and both heads of every dummy |
+
+The schematic holds one sky130_fd_pr__res_xhigh_po_0p69 (or the subcircuit of the width drawn) a unit, with `l` the drawn body length in um, chained in series along each arm with r0 at the end nearer TOP and `sub` on B. The dummies appear with all three terminals on B. LVS merges each arm's series units into one device and compares its summed length. A scratch schematic of the reference with one unit 2.2 um too long failed it (192.46 um against 190.24 um for the upper arm). It drops the shorted dummies on both sides.
+
+| Cell | Units | Size (um) | Area (um2) | Wiring (fF) |
+| --- | --- | --- | --- | --- |
+| divider_w0p69_1to1 | 8 + 8 of 23.78 um by 0.69 um, 1.2 Mohm | 22.61 x 34.47 | 779.4 | 33.2 |
+| divider_w0p35_1to2 | 2 + 4 of 10 um by 0.35 um, 441 kohm | 8.19 x 19.99 | 163.7 | 10.3 |
+
+The sizes and wiring come from `signoff run signoff/prims.toml --only drc,lvs,pex` on commit cb5ed45, where both cells are clean in DRC, match in LVS with sizes and extract.
+
+### Measured figures
+
+The bench `divider` holds TOP of each reference at 1.2 V and BOT and B at ground, with MID unloaded. The ratio error is signed, MID / TOP against the lower arm's share of the units (1/2 and 2/3). The resistance per square divides the total resistance of divider_w0p69_1to1 by the squares of its drawn bodies (16 x 23.78 / 0.69 = 551.4), so it includes the heads and the wiring.
+
+| Figure | tt | ss_hot_low | ff_hot_high | Row |
+| --- | --- | --- | --- | --- |
+| ratio error, 1:1, extracted (%) | 0.0158 | 0.0158 | 0.0157 | divider_ratio (stretch), within 0.1, met |
+| ratio error, 1:1, schematic (%) | 0.0158 | 0.0158 | 0.0158 | none |
+| ratio error sigma, 1:1, 30 samples at tt, extracted (%) | 0.261 | | | divider_ratio_sigma (stretch), at most 0.4, met |
+| ratio error sigma, 1:1, 300 samples at tt, extracted (%) | 0.299 | | | none |
+| total resistance, 1:1, extracted (kohm) | 1200.3 | 1379.9 | 1020.2 | none |
+| total resistance, 1:1, schematic (kohm) | 1199.8 | 1379.5 | 1019.8 | none |
+| resistance per drawn square, 1:1, extracted (ohm) | 2176.7 | 2502.5 | 1850.1 | none |
+| ratio error, 1:2, extracted (%) | 0.0104 | 0.0104 | 0.0103 | none |
+| ratio error sigma, 1:2, 300 samples at tt, extracted (%) | 0.680 | | | none |
+| total resistance, 1:2, extracted (kohm) | 441.4 | 507.4 | 375.2 | none |
+
+The figures come from `signoff sim signoff/prims.toml divider -j 2` on commit cb5ed45, with `--schematic` for the schematic rows and `--corner tt --samples 300` for the 300-sample ones. The worst of the 30 fixed-seed samples is -0.58%, which is 7 mV of VOUT.
+
+The kit's model of this resistor carries mismatch. In signoff's mismatch runs its body resistance is spread by sw_mm_sky130_fd_pr__res_xhigh_po (4.64% um) over the square root of w times l of each instance, and its heads by 6.3% over the square root of w, and each extracted unit takes its own draw.
+
+The kit's model gives the body a temperature coefficient (tc1 of -2.47e-3 per K at nominal sheet resistance) in a resistor model whose value depends on the voltage across it, and ngspice drops that coefficient. A bare unit measured 75000.6 ohm at 25 C and 74987.2 ohm at 85 C in a scratch deck on the kit's tt models, where a plain resistor with the same kind of model moved by 12%. Every divider figure above is therefore the value at 25 C. At 85 C with low passives the body would be about 13% lower, so the 1.2 Mohm divider would draw about 1.35 uA at 1.2 V where the ff_hot_high run gives 1.18 uA, and at -40 C with high passives about 18% higher. The ratio is unaffected, because both arms share the coefficient.
+
+### Hand checks
+
+The kit states the sheet resistance of this resistor as 2000 ohm/sq, as sw_sky130_fd_pr__res_xhigh_po_rs in the continuous model parameters (parameters_res_nom.spice, with 2300 and 1700 for high and low passives) and as the uhrpoly resistance of 2000 ohm/sq in Magic's extraction rules. The model takes an effective length of l - 0.0592 um and an effective width of w - 0.056 um, and adds a head of 188.2 / (w - 0.056 + 1.41) ohm at each end (92.1 ohm at 0.69 um, 0.19 ohm per drawn square of the reference). One unit of 23.78 um is then 2000 x 23.7208 / 0.634 + 2 x 92.1 = 75013 ohm, and sixteen are 1200.2 kohm, or 2176.6 ohm per drawn square. The schematic run gives 1199.8 kohm, 0.03% lower, which is the model's substrate coefficient below. The extracted cell adds 0.5 kohm (about 31 ohm a unit) of Magic's head contacts, li and metal, for 2176.7 ohm per drawn square. The bare figure of 2000 ohm/sq is 8.1% below it, because the drawn width is 9% wider than the effective one. At high and low passives the same calculation gives 1380.2 and 1020.3 kohm against 1379.9 and 1020.2 kohm extracted.
+
+The ratio error of 0.016% comes from the model's substrate voltage coefficient, which lowers each body by about 5.3e-4 per volt that its r1 end sits above the substrate. The units of the upper arm sit 0.6 V higher on average than those of the lower arm, so the upper arm is 3.2e-4 lower and MID / TOP reads 0.5 x 3.2e-4 = 0.0158% high. The same reasoning gives 0.0105% for the 1:2 cell, whose arms sit 0.6 V apart as well and whose ratio moves by a third of the difference. Interleaving cannot cancel this error, because it follows the voltage and not the place. It is 0.19 mV of VOUT.
+
+The sigma is compared with the model's coefficient. One unit of 0.69 um by 23.78 um is spread by 4.64% / sqrt(16.41) = 1.15%, an arm of eight by 0.405%, and the ratio by half the difference of the two arms, 0.286%. The 300-sample run gives 0.299%, 4.4% above, about one standard error of a 300-sample sigma (4.1%). The heads' spread adds well under 0.1% to it. For the 1:2 cell (units of 0.35 um by 10 um, 2.48%) the arms are spread by 1.75% and 1.24%, and the ratio by a third of their difference, 0.716%, against 0.680% measured. The 0.35 um width would give the 1.2 Mohm divider a ratio sigma of about 0.61% by the same calculation.
+
 ## Guard-ring rule deck
 
 Every matched group carries a rectangle on the marker layer 250/0, and the deck in cayldo/checks/guard_ring.py requires each group to lie inside a closed tap ring of its own type. N-diffusion (diff under nsdm outside n-well) needs a p-tap ring (tap under psdm outside n-well), and p-diffusion (diff under psdm in n-well) needs an n-tap ring (tap under nsdm) in the same n-well. A ring is closed when its tap is one loop around the whole marker, so a gap of one database unit fails. Every point of the group's diffusion must lie within 15 um, in a straight line, of the centre of a licon on the ring's tap under li. This is the latch-up rule of the SKY130 periphery rules (LU.2 for n-diffusion, LU.3 for p-diffusion), measured from the licon's centre as Magic's sky130A technology file measures it. Magic grows its reach as a square, so a group that passes the deck also passes Magic's check.
 
-The deck runs as `python -m cayldo.checks.guard_ring FILE.gds [FILE.gds ...]`. It prints one line for each group, with the ring it found and the distance from the farthest diffusion point to its nearest contact, and a final line with the worst group. It exits non-zero when a group fails or when it can't judge a file (a missing or unreadable GDS, a GDS without a marker, a marker over no diffusion or over both kinds). `make test` runs it as `make rings` after the unit tests on every built cell named in `cells.MATCHED`, and a unit test holds that list equal to the reference cells whose layout carries the marker, so a new matched cell joins by adding its name there.
+A marker over no diffusion but over precision poly resistors (poly under urpm) marks a resistor group, as in the divider. Such a group sits on the substrate, so it needs a closed p-tap ring with at least one contact on it and no n-well inside. The latch-up reach applies to diffusion only, so the deck measures no distance for it.
+
+The deck runs as `python -m cayldo.checks.guard_ring FILE.gds [FILE.gds ...]`. It prints one line for each group, with the ring it found and the distance from the farthest diffusion point to its nearest contact, and a final line with the worst group. It exits non-zero when a group fails or when it can't judge a file (a missing or unreadable GDS, a GDS without a marker, a marker over neither diffusion nor a precision resistor, or over both kinds of diffusion). `make test` runs it as `make rings` after the unit tests on every built cell named in `cells.MATCHED`, and a unit test holds that list equal to the reference cells whose layout carries the marker, so a new matched cell joins by adding its name there.
 
 | Cell | Ring | Farthest diffusion point (um) |
 | --- | --- | --- |
@@ -330,5 +394,7 @@ The deck runs as `python -m cayldo.checks.guard_ring FILE.gds [FILE.gds ...]`. I
 | mirror_n_1to4 | p-tap, 312 contacts | 4.988 |
 | mirror_p_1to2to2 | n-tap, 330 contacts | 6.602 |
 | mirror_p_simple_1to1to1 | n-tap, 340 contacts | 4.054 |
+| divider_w0p69_1to1 | p-tap, 326 contacts | none, resistor group |
+| divider_w0p35_1to2 | p-tap, 156 contacts | none, resistor group |
 
-The pair figures come from `make rings` on commit ca2cd29 and the mirror figures from the same target on commit ef0f929. They agree with a hand calculation from the ring's geometry. In pair_n_w8_l1_abba the licon rows above and below the row lie 8.55 um apart at a 0.34 um pitch, so the farthest point is midway between them and between two licons, at the square root of 4.275 squared plus 0.17 squared, which is 4.278 um. The p-channel pair's lower row has its top edge 4.535 um from the bottom licon row, which gives 4.538 um the same way. Before the dummy rows (commit 94dac7a) the figures were 3.589 um and 4.109 um. In mirror_n_1to4 the licon rows lie at -0.205 um and 9.815 um, and the farthest point is the bottom edge of the cascode row at 4.83 um, 4.985 um below the upper row, which with half the pitch gives 4.988 um.
+The pair figures come from `make rings` on commit ca2cd29, the mirror figures from the same target on commit ef0f929 and the divider figures from it on commit cb5ed45. They agree with a hand calculation from the ring's geometry. In pair_n_w8_l1_abba the licon rows above and below the row lie 8.55 um apart at a 0.34 um pitch, so the farthest point is midway between them and between two licons, at the square root of 4.275 squared plus 0.17 squared, which is 4.278 um. The p-channel pair's lower row has its top edge 4.535 um from the bottom licon row, which gives 4.538 um the same way. Before the dummy rows (commit 94dac7a) the figures were 3.589 um and 4.109 um. In mirror_n_1to4 the licon rows lie at -0.205 um and 9.815 um, and the farthest point is the bottom edge of the cascode row at 4.83 um, 4.985 um below the upper row, which with half the pitch gives 4.988 um.
