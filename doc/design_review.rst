@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs and reading turned up since (F1 to F15). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
+This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs and reading turned up since (F1 to F20). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
 
 A finding is high when it would let a binding row of the specification fail or give a wrong sign-off verdict, medium when it makes a stretch row fail or a figure or check mislead without a binding row failing, and low when it costs area, time or clarity but leaves every figure right.
 
@@ -179,3 +179,28 @@ A finding is high when it would let a binding row of the specification fail or g
      - low
      - None. At 2 uA a unit the extra met1 of a riser (about 0.3 ohm for each 0.7 um) drops about a microvolt, against the mirror's 23 Mohm output resistance, and the ratio error of mirror_n_1to4 is 0.15% at worst against the 2% of mirror_ratio.
      - Row mirror_ratio and stretch rows mirror_p_ratio and mirror_simple_ratio at every corner.
+   * - F16
+     - ngspice drops the temperature coefficient of the kit's sky130_fd_pr__res_xhigh_po body, whose value in the model depends on the voltage across it. A bare unit of 0.69 um by 23.78 um reads 75000.6 ohm at 25 C and 74987.2 ohm at 85 C on the tt models, where the model's tc1 of -2.47e-3 per K would take it about 14% lower. Every divider figure at 85 C or -40 C is the value at 25 C, so the 1.2 Mohm divider draws 1.18 uA at ff_hot_high in simulation and about 1.35 uA in silicon.
+     - medium
+     - None in the primitive, because the ratio is unaffected. The LDO's quiescent budget at ff_hot_high and its enable and accuracy figures at -40 C and 85 C must take the divider's current from the model's coefficients by hand (about 13% lower resistance at 85 C with low passives, about 18% higher at -40 C with high passives).
+     - A scratch deck on the kit's tt models outside CI (doc/primitives.md, divider). Not covered by a test.
+   * - F17
+     - The divider's ratio carries a systematic error of +0.016% (1:1) and +0.010% (1:2) at every corner, at schematic level and extracted. The kit's model lowers a body by about 5.3e-4 per volt that it sits above the substrate, and the upper arm sits 0.6 V higher than the lower one, which no placement can cancel.
+     - low
+     - None. It is 0.19 mV of VOUT, inside the 0.1% of the stretch row.
+     - Stretch row divider_ratio at every corner, and the hand check in doc/primitives.md.
+   * - F18
+     - The divider's common centroid is checked on the unit positions that layout() reports from its pattern, and LVS merges each arm's series units before it compares them. A wiring fault that joined a unit of one arm into the other arm's chain, and another the other way, would keep both arms' lengths and pass both checks with the centroid broken.
+     - low
+     - None yet. A test that follows the met1 stubs and met2 tracks of the GDS from TOP to BOT would close it.
+     - Not covered by a test. tests/unit/test_divider.py checks the reported centroids and the schematic's chains.
+   * - F19
+     - The extracted divider adds Magic's head contacts, li and metal (about 31 ohm a unit, 0.5 kohm of 1.2 Mohm) to the model's own head resistance of 188.2 / (w - 0.056 + 1.41) ohm at each end, so the head contact may be counted twice.
+     - low
+     - None. It is 0.04% of the total, alike in both arms, and moves the extracted ratio by less than 1e-4%.
+     - Extracted and schematic totals of bench divider (doc/primitives.md).
+   * - F20
+     - The divider's ratio mismatch takes a large share of the LDO's accuracy_mismatch row. Over the 30 fixed seeds at tt the ratio error of divider_w0p69_1to1 reaches -0.58% (7 mV of VOUT), with a sigma of 0.261%, and 0.299% over 300 samples. At 0.35 um the same divider would have a sigma of about 0.61%.
+     - medium
+     - The reference uses 0.69 um units, and the stretch row divider_ratio_sigma holds the sigma to 0.4%. The LDO's budget for accuracy_mismatch must count the divider beside the input pair (F2), and 1.41 um units would halve the divider's share at about four times the area.
+     - Stretch row divider_ratio_sigma, and row accuracy_mismatch of the LDO.
