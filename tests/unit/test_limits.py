@@ -177,6 +177,7 @@ INSIDE += [
     (divider, DIVIDER, {"upper": 1, "lower": 2}),
     (divider, DIVIDER, {"upper": 3, "lower": 2}),
     (divider, DIVIDER, {"upper": 1, "lower": 10}),
+    (divider, DIVIDER, {"dummies": 2}),
 ]
 
 
