@@ -11,21 +11,21 @@ vcm cm 0 0.6
 itail tail 0 0.5u
 
 * sense device, pfet_01v8_lvt 16 um / 0.35 um in a well of its own on VSNS,
-* at its largest current of 2 uA
+* at its largest current of 2.5 uA
 vsns sns 0 1.2
-isense ps 0 2u
+isense ps 0 2.5u
 xsense ps ps sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 * the same device with its body on VIN instead
-isensevin pv 0 2u
+isensevin pv 0 2.5u
 xsensevin pv pv sns vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 
-* sense and comparator mirrors, nfet_01v8_lvt 2 um / 1 um at 2 uA
-imirror vdd nm 2u
-xmirror nm nm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1
+* sense and comparator mirrors, nfet_01v8_lvt 1 um / 0.5 um at 2.5 uA
+imirror vdd nm 2.5u
+xmirror nm nm 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1
 
-* pull-up, reference and shunt mirrors, pfet_01v8_lvt 4 um / 1 um at 2 uA
-ipull pm 0 2u
-xpull pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
+* pull-up, comparator and shunt mirrors, pfet_01v8_lvt 1 um / 0.35 um at 2.5 uA
+ipull pm 0 2.5u
+xpull pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1
 
 * error amplifier load, pfet_01v8_lvt 4 um / 1 um at 0.25 uA a side
 iload pl 0 0.25u

@@ -4,8 +4,8 @@ from bench_runner import ROOT, BenchError, run as run_deck
 
 DECK = ROOT / "benches" / "prims" / "headroom.sp"
 CASES = ROOT / "tests" / "cases" / "headroom_bench"
-KIT = {"vsg_sense_mv": ("sense_ua", 2), "vgs_mirror_mv": ("mirror_ua", 2),
-       "vsg_pull_mv": ("pull_ua", 2), "vsg_load_mv": ("load_ua", 0.25),
+KIT = {"vsg_sense_mv": ("sense_ua", 2.5), "vsg_sense_vin_mv": ("sense_vin_ua", 2.5),
+       "vgs_mirror_mv": ("mirror_ua", 2.5), "vsg_pull_mv": ("pull_ua", 2.5), "vsg_load_mv": ("load_ua", 0.25),
        "vgs_follow_mv": ("follow_ua", 0.5), "vsg_bias_mv": ("bias_ua", 0.5)}
 WANTED = ("vgs_pair_mv", *KIT)
 

@@ -6,11 +6,14 @@ vsns sns 0 1.2
 vsense ps 0 {1.2 - vsg_sense_mv / 1000}
 xsense ps ps sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 
+vsensevin pv 0 {1.2 - vsg_sense_vin_mv / 1000}
+xsensevin pv pv sns vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+
 vmirror nm 0 {vgs_mirror_mv / 1000}
-xmirror nm nm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1
+xmirror nm nm 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1
 
 vpull pm 0 {vdd - vsg_pull_mv / 1000}
-xpull pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
+xpull pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1
 
 vload pl 0 {vdd - vsg_load_mv / 1000}
 xload pl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
@@ -25,12 +28,14 @@ xbias pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
 op
 * each current is positive in the sense that the bench drives it
 let sense_ua = i(vsense) * 1e6
+let sense_vin_ua = i(vsensevin) * 1e6
 let mirror_ua = -i(vmirror) * 1e6
 let pull_ua = i(vpull) * 1e6
 let load_ua = i(vload) * 1e6
 let follow_ua = i(vfollow) * 1e6
 let bias_ua = i(vbias) * 1e6
 echo "sense_ua = $&sense_ua"
+echo "sense_vin_ua = $&sense_vin_ua"
 echo "mirror_ua = $&mirror_ua"
 echo "pull_ua = $&pull_ua"
 echo "load_ua = $&load_ua"
