@@ -19,6 +19,11 @@ xsense ps ps sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 isensevin pv 0 2.5u
 xsensevin pv pv sns vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 
+* the sense device's transconductance at 2 uA, for the inner loop's speed; the
+* diode takes a unit AC current, so its voltage is 1 / (gm + gds)
+isensegm pg 0 dc 2u ac 1
+xsensegm pg pg sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+
 * sense and comparator mirrors, nfet_01v8_lvt 1 um / 0.5 um at 2.5 uA
 imirror vdd nm 2.5u
 xmirror nm nm 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1
@@ -63,5 +68,8 @@ echo "vsg_pull_mv = $&vsg_pull_mv"
 echo "vsg_load_mv = $&vsg_load_mv"
 echo "vgs_follow_mv = $&vgs_follow_mv"
 echo "vsg_bias_mv = $&vsg_bias_mv"
+ac lin 1 1 1
+let gm_sense_us = 1e6 / abs(v(pg))
+echo "gm_sense_us = $&gm_sense_us"
 .endc
 .end

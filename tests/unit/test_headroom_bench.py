@@ -7,7 +7,7 @@ CASES = ROOT / "tests" / "cases" / "headroom_bench"
 KIT = {"vsg_sense_mv": ("sense_ua", 2.5), "vsg_sense_vin_mv": ("sense_vin_ua", 2.5),
        "vgs_mirror_mv": ("mirror_ua", 2.5), "vsg_pull_mv": ("pull_ua", 2.5), "vsg_load_mv": ("load_ua", 0.25),
        "vgs_follow_mv": ("follow_ua", 0.5), "vsg_bias_mv": ("bias_ua", 0.5)}
-WANTED = ("vgs_pair_mv", *KIT)
+WANTED = ("vgs_pair_mv", *KIT, "gm_sense_us")
 
 
 def run(case, tmp_path):
@@ -39,9 +39,12 @@ def test_each_kit_device_carries_its_bench_current_at_the_printed_level(figures,
     levels = tmp_path / "levels.spice"
     levels.write_text("".join(f".param {name} = {figures[name]}\n" for name in KIT))
     currents = run_deck(CASES / "levels.sp", levels, tmp_path,
-                        [current for current, _ in KIT.values()], models=True)
+                        [current for current, _ in KIT.values()] + ["gm_dc_us"], models=True)
     for current, expected_ua in KIT.values():
         assert currents[current] == pytest.approx(expected_ua, rel=1e-3)
+
+    # the bench's AC figure against a DC step of the same diode, both gm + gds
+    assert figures["gm_sense_us"] == pytest.approx(currents["gm_dc_us"], rel=0.01)
 
 
 def test_pair_without_current_prints_no_drop(tmp_path):

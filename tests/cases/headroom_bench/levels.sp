@@ -24,6 +24,13 @@ xfollow vdd cm fs 0 sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 nf=1
 vbias pb 0 {vdd - vsg_bias_mv / 1000}
 xbias pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
 
+* the sense device stepped 0.5 % either side of 2 uA, with tolerances tight enough
+* that the step is not lost in the current-fed node's convergence
+.options reltol=1e-7 abstol=1e-15 vntol=1e-9
+vsnsgm snsgm 0 1.2
+isensegm pg 0 2u
+xsensegm pg pg snsgm snsgm sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+
 .control
 op
 * each current is positive in the sense that the bench drives it
@@ -41,5 +48,8 @@ echo "pull_ua = $&pull_ua"
 echo "load_ua = $&load_ua"
 echo "follow_ua = $&follow_ua"
 echo "bias_ua = $&bias_ua"
+dc isensegm 1.99u 2.01u 0.02u
+let gm_dc_us = 0.02 / (v(pg)[0] - v(pg)[1])
+echo "gm_dc_us = $&gm_dc_us"
 .endc
 .end
