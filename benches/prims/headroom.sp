@@ -3,12 +3,12 @@ gate-source voltages of the first LDO candidate's devices at their currents
 * headroom budget stacks these levels at ss, 1.4 V and -40 C
 vdd vdd 0 {vdd}
 
-* native input pair at 0.25 uA a side and a 0.6 V common mode, its drains fed
+* native input pair at 0.375 uA a side and a 0.6 V common mode, its drains fed
 * through a meter so that an open pair prints no drop
 vdrain vdd pd 0
 xpair pd pd cm cm tail 0 pair_nvt_w8_l0p9_abba
 vcm cm 0 0.6
-itail tail 0 0.5u
+itail tail 0 0.75u
 
 * sense device, pfet_01v8_lvt 16 um / 0.35 um in a well of its own on VSNS,
 * at its largest current of 2.5 uA
@@ -32,8 +32,8 @@ xmirror nm nm 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1
 ipull pm 0 2.5u
 xpull pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1
 
-* error amplifier load, pfet_01v8_lvt 4 um / 1 um at 0.25 uA a side
-iload pl 0 0.25u
+* error amplifier load, pfet_01v8_lvt 4 um / 1 um at 0.375 uA a side
+iload pl 0 0.375u
 xload pl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
 
 * bias follower from VREF, nfet_03v3_nvt 8 um / 0.9 um at 0.5 uA
@@ -55,8 +55,8 @@ let vsg_load_mv = 1000 * (v(vdd) - v(pl))
 let vgs_follow_mv = 1000 * (0.6 - v(fs))
 let vsg_bias_mv = 1000 * (v(vdd) - v(pb))
 * an open pair would leave the tail near ground and read as a 600 mV drop
-if pair_current < 0.495u
-  echo "note: the pair carries $&pair_current A of its 0.5 uA tail"
+if pair_current < 0.7425u
+  echo "note: the pair carries $&pair_current A of its 0.75 uA tail"
 else
   let vgs_pair_mv = 1000 * (0.6 - v(tail))
   echo "vgs_pair_mv = $&vgs_pair_mv"

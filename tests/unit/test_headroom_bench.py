@@ -5,7 +5,7 @@ from bench_runner import ROOT, BenchError, run as run_deck
 DECK = ROOT / "benches" / "prims" / "headroom.sp"
 CASES = ROOT / "tests" / "cases" / "headroom_bench"
 KIT = {"vsg_sense_mv": ("sense_ua", 2.5), "vsg_sense_vin_mv": ("sense_vin_ua", 2.5),
-       "vgs_mirror_mv": ("mirror_ua", 2.5), "vsg_pull_mv": ("pull_ua", 2.5), "vsg_load_mv": ("load_ua", 0.25),
+       "vgs_mirror_mv": ("mirror_ua", 2.5), "vsg_pull_mv": ("pull_ua", 2.5), "vsg_load_mv": ("load_ua", 0.375),
        "vgs_follow_mv": ("follow_ua", 0.5), "vsg_bias_mv": ("bias_ua", 0.5)}
 WANTED = ("vgs_pair_mv", *KIT, "gm_sense_us")
 
@@ -21,8 +21,8 @@ def figures(tmp_path_factory):
 
 
 def test_pair_reads_its_gate_source_drop(figures):
-    # 0.25 uA a side over 5 uA/V
-    assert figures["vgs_pair_mv"] == pytest.approx(1000 * (0.21 + 0.25 / 5), rel=1e-5)
+    # 0.375 uA a side over 5 uA/V
+    assert figures["vgs_pair_mv"] == pytest.approx(1000 * (0.21 + 0.375 / 5), rel=1e-5)
 
 
 @pytest.mark.parametrize("name", [name for name in KIT if name != "vgs_follow_mv"])
