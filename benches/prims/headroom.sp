@@ -10,19 +10,31 @@ xpair pd pd cm cm tail 0 pair_nvt_w8_l0p9_abba
 vcm cm 0 0.6
 itail tail 0 0.75u
 
-* sense device, pfet_01v8_lvt 16 um / 0.35 um in a well of its own on VSNS,
-* at its largest current of 2.5 uA
+* sense device, pfet_01v8_lvt 16 um / 0.35 um in a well of its own on VSNS. Its
+* gate sits 0.5 V above its drain, which keeps it in saturation, where its short
+* channel lowers the threshold well below what a diode connection shows.
 vsns sns 0 1.2
 isense ps 0 2.5u
-xsense ps ps sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+vshift gs ps 0.5
+xsense ps gs sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 * the same device with its body on VIN instead
 isensevin pv 0 2.5u
-xsensevin pv pv sns vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+vshiftvin gv pv 0.5
+xsensevin pv gv sns vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+* at 0.385 uA, MC's current while the shunt holds VOUT at zero load
+isenseshunt psh 0 0.385u
+vshiftshunt gsh psh 0.5
+xsenseshunt psh gsh sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+* at 31 nA, MC's current at zero load with the shunt off
+isenseidle pid 0 31n
+vshiftidle gid pid 0.5
+xsenseidle pid gid sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 
-* the sense device's transconductance at 2 uA, for the inner loop's speed; the
-* diode takes a unit AC current, so its voltage is 1 / (gm + gds)
+* the sense device's transconductance at 2 uA, for the inner loop's speed; it
+* takes a unit AC current, so its drain voltage is 1 / (gm + gds)
 isensegm pg 0 dc 2u ac 1
-xsensegm pg pg sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+vshiftgm gg pg 0.5
+xsensegm pg gg sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 
 * sense and comparator mirrors, nfet_01v8_lvt 1 um / 0.5 um at 2.5 uA
 imirror vdd nm 2.5u
@@ -47,8 +59,10 @@ xbias pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
 .control
 op
 let pair_current = i(vdrain)
-let vsg_sense_mv = 1000 * (v(sns) - v(ps))
-let vsg_sense_vin_mv = 1000 * (v(sns) - v(pv))
+let vsg_sense_mv = 1000 * (v(sns) - v(gs))
+let vsg_sense_vin_mv = 1000 * (v(sns) - v(gv))
+let vsg_sense_shunt_mv = 1000 * (v(sns) - v(gsh))
+let vsg_sense_idle_mv = 1000 * (v(sns) - v(gid))
 let vgs_mirror_mv = 1000 * v(nm)
 let vsg_pull_mv = 1000 * (v(vdd) - v(pm))
 let vsg_load_mv = 1000 * (v(vdd) - v(pl))
@@ -63,6 +77,8 @@ else
 end
 echo "vsg_sense_mv = $&vsg_sense_mv"
 echo "vsg_sense_vin_mv = $&vsg_sense_vin_mv"
+echo "vsg_sense_shunt_mv = $&vsg_sense_shunt_mv"
+echo "vsg_sense_idle_mv = $&vsg_sense_idle_mv"
 echo "vgs_mirror_mv = $&vgs_mirror_mv"
 echo "vsg_pull_mv = $&vsg_pull_mv"
 echo "vsg_load_mv = $&vsg_load_mv"

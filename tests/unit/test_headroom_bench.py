@@ -5,6 +5,7 @@ from bench_runner import ROOT, BenchError, run as run_deck
 DECK = ROOT / "benches" / "prims" / "headroom.sp"
 CASES = ROOT / "tests" / "cases" / "headroom_bench"
 KIT = {"vsg_sense_mv": ("sense_ua", 2.5), "vsg_sense_vin_mv": ("sense_vin_ua", 2.5),
+       "vsg_sense_shunt_mv": ("sense_shunt_ua", 0.385), "vsg_sense_idle_mv": ("sense_idle_ua", 0.031),
        "vgs_mirror_mv": ("mirror_ua", 2.5), "vsg_pull_mv": ("pull_ua", 2.5), "vsg_load_mv": ("load_ua", 0.375),
        "vgs_follow_mv": ("follow_ua", 0.5), "vsg_bias_mv": ("bias_ua", 0.5)}
 WANTED = ("vgs_pair_mv", *KIT, "gm_sense_us")
@@ -25,9 +26,18 @@ def test_pair_reads_its_gate_source_drop(figures):
     assert figures["vgs_pair_mv"] == pytest.approx(1000 * (0.21 + 0.375 / 5), rel=1e-5)
 
 
-@pytest.mark.parametrize("name", [name for name in KIT if name != "vgs_follow_mv"])
+LOW = ("vgs_follow_mv", "vsg_sense_shunt_mv", "vsg_sense_idle_mv")
+
+
+@pytest.mark.parametrize("name", [name for name in KIT if name not in LOW])
 def test_kit_device_levels_are_sane_at_tt(figures, name):
     assert 200 < figures[name] < 800
+
+
+@pytest.mark.parametrize("name", ["vsg_sense_shunt_mv", "vsg_sense_idle_mv"])
+def test_sense_device_at_small_currents_sits_under_its_level_at_2p5_ua(figures, name):
+    # the short channel in saturation leaves only a small or even negative VSG
+    assert -300 < figures[name] < figures["vsg_sense_mv"]
 
 
 def test_native_follower_level_is_sane_at_tt(figures):

@@ -3,11 +3,22 @@ vdd vdd 0 {vdd}
 vcm cm 0 0.6
 vsns sns 0 1.2
 
-vsense ps 0 {1.2 - vsg_sense_mv / 1000}
-xsense ps ps sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+* the sense device is held in saturation, with its drain 0.5 V under its gate
+vsense gs 0 {1.2 - vsg_sense_mv / 1000}
+vsensed ps 0 {0.7 - vsg_sense_mv / 1000}
+xsense ps gs sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 
-vsensevin pv 0 {1.2 - vsg_sense_vin_mv / 1000}
-xsensevin pv pv sns vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+vsensevin gv 0 {1.2 - vsg_sense_vin_mv / 1000}
+vsensevind pv 0 {0.7 - vsg_sense_vin_mv / 1000}
+xsensevin pv gv sns vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+
+vsenseshunt gsh 0 {1.2 - vsg_sense_shunt_mv / 1000}
+vsenseshuntd psh 0 {0.7 - vsg_sense_shunt_mv / 1000}
+xsenseshunt psh gsh sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+
+vsenseidle gid 0 {1.2 - vsg_sense_idle_mv / 1000}
+vsenseidled pid 0 {0.7 - vsg_sense_idle_mv / 1000}
+xsenseidle pid gid sns sns sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 
 vmirror nm 0 {vgs_mirror_mv / 1000}
 xmirror nm nm 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1
@@ -29,13 +40,16 @@ xbias pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
 .options reltol=1e-7 abstol=1e-15 vntol=1e-9
 vsnsgm snsgm 0 1.2
 isensegm pg 0 2u
-xsensegm pg pg snsgm snsgm sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
+vshiftgm gg pg 0.5
+xsensegm pg gg snsgm snsgm sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 
 .control
 op
 * each current is positive in the sense that the bench drives it
-let sense_ua = i(vsense) * 1e6
-let sense_vin_ua = i(vsensevin) * 1e6
+let sense_ua = i(vsensed) * 1e6
+let sense_vin_ua = i(vsensevind) * 1e6
+let sense_shunt_ua = i(vsenseshuntd) * 1e6
+let sense_idle_ua = i(vsenseidled) * 1e6
 let mirror_ua = -i(vmirror) * 1e6
 let pull_ua = i(vpull) * 1e6
 let load_ua = i(vload) * 1e6
@@ -43,6 +57,8 @@ let follow_ua = i(vfollow) * 1e6
 let bias_ua = i(vbias) * 1e6
 echo "sense_ua = $&sense_ua"
 echo "sense_vin_ua = $&sense_vin_ua"
+echo "sense_shunt_ua = $&sense_shunt_ua"
+echo "sense_idle_ua = $&sense_idle_ua"
 echo "mirror_ua = $&mirror_ua"
 echo "pull_ua = $&pull_ua"
 echo "load_ua = $&load_ua"
