@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs and reading turned up since (F1 to F20). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
+This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs, reading and the review of the LDO's first candidate turned up since (F1 to F29). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
 
 A finding is high when it would let a binding row of the specification fail or give a wrong sign-off verdict, medium when it makes a stretch row fail or a figure or check mislead without a binding row failing, and low when it costs area, time or clarity but leaves every figure right.
 
@@ -78,22 +78,22 @@ A finding is high when it would let a binding row of the specification fail or g
      - A standard-threshold input pair can't bias at the 0.6 V common mode. At ss, 1.4 V and 10 uA a side the tail of an nfet_01v8 pair sits at -67 mV at 85 C and -121 mV at -40 C, and that of a pfet_01v8 pair at 1.62 V and 1.76 V.
      - high
      - The input pair is nfet_03v3_nvt inside its model bins (L 0.5 to 0.908 um), and cascodes go only where the headroom budget at ss_cold_low allows.
-     - The headroom budget in doc/ldo.md, from benches headroom and mirror_sweep at ss_cold_low on commit 14a177f. The tail sits at 0.520 V against the cascode tail's floor of 0.19 V, a cascoded load would leave the pair 46 mV, so the load is a simple mirror, and the amplifier's output keeps 114 mV over its swing limit. Stretch row pair_nvt_vgs (199.7 mV at ss_cold_low and 10 uA a side, at most 300 mV) at the four corners of the LDO in signoff/prims.toml. Every LDO bench at ss_cold_low from step 3a part 2.
+     - The headroom budget in doc/ldo.md, from benches headroom and mirror_sweep at ss_cold_low on commit b1cb354. The tail sits at 0.510 V against the cascode tail's floor of 0.19 V, a cascoded load would leave the pair 56 mV, so the load is a simple mirror, and the amplifier's output keeps 140 mV over its swing limit. Stretch row pair_nvt_vgs (199.7 mV at ss_cold_low and 10 uA a side, at most 300 mV) at the four corners of the LDO in signoff/prims.toml. Every LDO bench at ss_cold_low from step 3a part 2.
    * - R14
      - A follower can't pull the pass gate to its low level. A pfet follower stops at its VSG, 1.02 V at ss and 85 C, where 5 mA needs the gate at 0.25 V.
      - high
      - The driver pulls down with a common-source NMOS. An nvt follower may pull up only.
-     - The dropout budget in doc/ldo.md (bench passdrop at ss_hot_low on commit 14a177f) with the gate at 0.1 V and at 0.05 V. 252 um leaves 13.7 mV at 0.1 V. The first candidate pulls G down with a common-source nfet and a class-B nfet, and in dropout nothing pulls it up. Row dropout at ss_hot_low and ss_cold_low and the gate's low level printed by the dropout bench (step 3a part 2). Not built yet.
+     - The dropout budget in doc/ldo.md (bench passdrop at ss_hot_low on commit b1cb354) with the gate at 0.1 V and at 0.05 V. 252 um leaves 13.7 mV at 0.1 V. The first candidate pulls G down with a common-source nfet and a class-B nfet, and in dropout nothing pulls it up. Row dropout at ss_hot_low and ss_cold_low and the gate's low level printed by the dropout bench (step 3a part 2). Not built yet.
    * - R15
      - The zero-load current grows as the pass gate settles below VIN. At ff and 85 C the bare 252 um device carries 18.8, 22.2, 26.2 and 41.9 uA with its gate 0, 10, 20 and 50 mV below VIN.
      - high
      - The zero-load gate level is held within 10 mV of VIN at ff_hot_high, the shunt turns on inside that window, and the quiescent budget counts the pass current at that level.
-     - The quiescent budget in doc/ldo.md. At the 10 mV bound the reference carries 22.92 uA (bench passleak_gate at ff_hot_high, commit 14a177f), and the total is 26.47 uA, 3.53 uA under the row, because the adaptive currents start only above 30 uA of pass current. The iq bench's print of the gate's distance from VIN and row quiescent at ff_hot_high (step 3a part 2). Not built yet.
+     - The quiescent budget in doc/ldo.md. At the 10 mV bound the reference carries 22.92 uA (bench passleak_gate at ff_hot_high, commit b1cb354), and the total is 27.22 uA, 2.78 uA under the row, because the adaptive currents start only above 30 uA of pass current (F21, F22, F27). The iq bench's print of the gate's distance from VIN and row quiescent at ff_hot_high (step 3a part 2). Not built yet.
    * - R16
      - A Miller-compensated two-stage candidate is too slow. A 4.9 mA ramp in 100 ns into 100 pF needs a loop natural frequency of at least 9e7 rad/s, while a Miller loop stable at 45 deg crosses below 2.5e7 rad/s at 0.1 mA and needs about 30 us to enable with a 1 uA divider.
      - high
      - No candidate puts a Miller capacitor on the gate node, and each candidate's step and enable response is worked by hand first.
-     - The load-step and enable budgets in doc/ldo.md. The first candidate needs 185 uS from VSNS into G at 0.1 mA (bench passswing at ss_hot_low, commit 14a177f) and runs its sense device at 1.24 uA, which gives 1.01e8 rad/s and 48 mV by hand. Enable takes 3.55 us by hand at ss_cold_low. Rows load_undershoot and enable_settle at schematic level (step 3a part 2). Not built yet.
+     - The load-step and enable budgets in doc/ldo.md. The first candidate needs 185 uS from VSNS into G at 0.1 mA (bench passswing at ss_hot_low, commit b1cb354), and its sense chain gives 214.7 uS there (bench innerloop), 51.4 mV of ramp error. It misses at ff_hot_high (F26). Enable takes 3.07 us by hand at ss_cold_low. Rows load_undershoot and enable_settle at schematic level (step 3a part 2). Not built yet.
    * - C1
      - The shutdown row passes when VOUT is not discharged. Bench passfloat at ff_hot_high lets VOUT float to 1.79 V while VIN draws 0.90 uA, inside the 1 uA shutdown_current row.
      - high
@@ -204,3 +204,48 @@ A finding is high when it would let a binding row of the specification fail or g
      - medium
      - The reference uses 0.69 um units, and the stretch row divider_ratio_sigma holds the sigma to 0.4%. The LDO's budget for accuracy_mismatch must count the divider beside the input pair (F2), and 1.41 um units would halve the divider's share at about four times the area.
      - Stretch row divider_ratio_sigma, and row accuracy_mismatch of the LDO.
+   * - F21
+     - The first candidate's shunt, clamp and slew-rate enhancer switched at fixed currents (0.125 uA) inside the range that the sense device MC covers in regulation (31 nA at zero load to 2 uA). By hand at tt the shunt would carry 35 uA at 50 uA of load and 122 uA at 5 mA, and at zero load the enhancer sat at its trip.
+     - high
+     - Every trip point is a ratio of the pull-down current, which MC follows in regulation. The shunt starts at 9/64 of it (the balance plus 12.5%), the enhancer at 1/16 (half the balance), and the clamp is gone, because the pull-up's own capacity holds G 4.1 mV under VIN at ff_hot_high.
+     - The candidate's description and quiescent budget in doc/ldo.md. The iq bench's print of the gate's distance from VIN, the load and enable benches at schematic level (step 3a part 2). Not built yet.
+   * - F22
+     - The load-sensing replica of 1/100 (one 2.52 um finger into an nfet diode) reads 3.35 times its share of the pass current at ff_hot_high with the gate 10 mV under VIN, because narrow fingers leak more and its drain sits 1.36 V under VIN. The quiescent budget came to 34.7 uA.
+     - high
+     - The replica is one 7 um finger of the pass device (1/36) with its drain held near VSNS by a p-channel cascode, which reads 1.03 times its share in a scratch run of the schematic reference at ff_hot_high. The adaptive parts start only above 30 uA of pass current, so the zero-load leakage does not raise them.
+     - The quiescent budget in doc/ldo.md (27.22 uA at the R15 bound). Row quiescent at ff_hot_high (step 3a part 2). Not built yet.
+   * - F23
+     - The candidate's sense chain (mirror units of 2 um / 1 um and 4 um / 1 um) lagged 41 to 58 deg at the inner loop's natural frequency. With the real 100 pF and the pass array's gate, no single damping zero gave more than 17 deg of phase margin at loads from zero to 500 uA (scratch decks of the review, kit devices at ss_hot_low and tt).
+     - high
+     - Mirror units of 1 um / 0.5 um and 1 um / 0.35 um. The bench innerloop reads 4 to 17 deg of lag at w0 and 44.3 to 84.3 deg of margin with one ideal zero at 0.4 w0 at every corner and load.
+     - Bench innerloop, run with ``--at iload=50u,100u,500u,5m`` (doc/ldo.md, load step). Row phase_margin on the loop bench with the outer loop and a real zero (step 3a part 2). Not built yet.
+   * - F24
+     - The load-step budget took the sense device's gm from ideal weak inversion (28.9 uS at 1.25 uA), where the kit gives 20.9 uS. The ramp error by the same formula was 67.5 mV, not the 48 mV written.
+     - high
+     - The budget uses the kit's gm (bench headroom, 33.2 uS at 2 uA in saturation at ss_hot_low) and reads the chain by AC (bench innerloop). MC runs at 2 uA at 0.1 mA.
+     - Bench innerloop at every corner (51.4 mV at ss_hot_low). Row load_undershoot at schematic level (step 3a part 2). Not built yet.
+   * - F25
+     - In saturation the sense device's threshold falls below zero at the fast corners (-190.8 mV at 31 nA and -70.7 mV at 0.385 uA at ff_hot_high), so VC must rise above VSNS. At ff, 85 C and 1.4 V, VC near 1.30 V leaves 20 mV to the amplifier's swing limit by hand, and less if the shunt does not hold MC's current up.
+     - medium
+     - None yet. A longer MC would raise its threshold at the fast corners but take the spare at the bottom of VC at ss_cold_low (28 mV at L 0.5 um in a scratch run).
+     - The crossing of ff, 85 C and 1.4 V at schematic level (study:crossings_schematic, step 3b). Not run yet.
+   * - F26
+     - The candidate misses the load step at ff_hot_high. At 0.1 mA the pass gate sits 110 mV under VIN, so the pull-up units run at the edge of saturation and the chain gives 112.6 uS instead of 277 uS. The ramp error by r / (C w0^2) is 94.4 mV against 60 mV.
+     - high
+     - None yet. The gain must come from a device that keeps its voltage at light load, for example MC's current steering the pull-down nfet as well as the pull-up.
+     - Bench innerloop at ff_hot_high with 0.1 mA. Row load_undershoot at ff_hot_high at schematic level (step 3a part 2), which stands in signoff/pending until met.
+   * - F27
+     - The quiescent budget left out the bias branches that its mirrors need (an n-side input branch and the cascode bias of the tail), at least 0.38 uA at ff_hot_high.
+     - medium
+     - The bias line counts 0.75 uA at tt for the follower and both branches.
+     - The quiescent budget in doc/ldo.md. Row quiescent at ff_hot_high (step 3a part 2). Not built yet.
+   * - F28
+     - The enable budget settled to 18 mV, while the enable row counts the last exit from 1% of the final value (12 mV), and took VC's level with a load rather than with none.
+     - low
+     - The budget settles to 12 mV and takes VC at MC's no-load current of 31 nA (0.903 V at ss_cold_low), 3.07 us in all.
+     - The enable budget in doc/ldo.md. Row enable_settle at 1g (step 3a part 2). Not built yet.
+   * - F29
+     - The headroom bench first measured the sense device diode-connected, where its drain sits only VSG under its source. At ff_hot_high it read 98.7 mV at 2.5 uA, while in saturation it needs 35.0 mV, so the bench hid the top of VC's range.
+     - medium
+     - The bench holds the device with its gate 0.5 V above its drain, and also prints it at 0.385 uA and 31 nA.
+     - Bench headroom and its test, whose second simulation holds each device at the printed level and reads its current back.
