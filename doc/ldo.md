@@ -126,6 +126,10 @@ The bias at ss_cold_low is 0.614 times its tt value by the model's coefficients 
 
 The divider is the only sink on VSNS that works without the loop. At 1.2 Mohm it draws 0.73 uA at ss_cold_low, 1.0 uA at tt and 1.35 uA at ff_hot_high by the model's coefficients, so with no load it pulls 100 pF down by only 7.3 mV/us at ss_cold_low. An overshoot of 50 mV would take 6.8 us to clear, which is R8's failing case. The candidate therefore clears any overshoot with its shunt, which the inner loop turns on whenever VSNS stands above its target, at up to 64 times the excess of MC's current (tens of microamps, 50 mV of 100 pF in under 0.1 us at 64 uA).
 
+### Checks of the budget benches
+
+Each figure of the budget benches was compared once with a hand calculation or another bench. The reference's drop at 5 mA with the gate at 0.05 V (163.6 mV at ss_hot_low, passdrop) matches 5 mA through the on-resistance of bench passarray at the same corner (8314 ohm um over 252 um, 33.0 ohm, 165 mV), whose VIN is 12 mV higher. The leakage with the gate on VIN (19.40 uA at ff_hot_high, passleak_gate) is the figure of bench passleak, and its rise to 22.92 uA over 10 mV is the 140 mV a decade that the plan gives. The gate charge and gm of passswing are checked against passgate and by hand under Load step. The headroom levels are checked by a second simulation in the bench's test, which holds each kit device at the printed level and reads its current back, and MC's gm from the AC run against a DC step. The chain of innerloop reads 214.7 uS at ss_hot_low against 265 uS for eight times MC's gm, 19% less, which the sense mirrors' output conductance and short channels can account for but which was not traced further. Its w0 and ramp error follow from its printed figures, which the bench's test checks.
+
 ## Shutdown
 
 With EN low and no discharge, the pass array leaks into VOUT until the feedback divider holds it up. At ff_hot_high, VOUT floats to 1.79 V while VIN draws only 0.90 uA, so the stretch row shutdown_current (at most 1 uA) would reward a missing switch. The shutdown bench must therefore print VOUT with EN low and no load as `vout_off_mv`, and the project's binding row shutdown_vout holds it at 50 mV or less at every corner.

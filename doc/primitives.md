@@ -122,6 +122,16 @@ The dummy rows left every figure of the pairs that does not depend on a random d
 
 The native pair's gate-source voltage at ss, 1.4 V, -40 C and 10 uA a side is 199.7 mV extracted and 195.3 mV at schematic level (`signoff sim signoff/prims.toml pairoffset_nvt --corner ss_hot_low --at temp=-40 --samples 0`, with and without `--schematic`, on commit f6c7968). The plan's figure of 195 mV for the bare device at the same point matches the schematic one.
 
+signoff/prims.toml also runs the LDO's cold corner ss_cold_low (ss, 1.4 V, -40 C, high passives), so the native pair is measured at the four corners of signoff/ldo.toml. Its stretch rows pair_nvt_offset_sigma_corners (30 samples at each corner) and pair_nvt_vgs (at most 300 mV, which leaves the tail 0.3 V) read as follows, from `signoff sim signoff/prims.toml pairoffset_nvt --samples 30` on commit b1cb354.
+
+| Figure, pair_nvt_w8_l0p9_abba | tt | ss_hot_low | ff_hot_high | ss_cold_low |
+| --- | --- | --- | --- | --- |
+| offset sigma, 30 mismatch samples (mV) | 4.68 | 4.72 | 4.72 | 4.66 |
+| gate-source voltage at 10 uA a side and 0.6 V (mV) | 112.4 | 116.4 | 44.3 | 199.7 |
+| gm at 10 uA a side (uS) | 163.0 | 140.2 | 147.1 | 185.7 |
+
+The sigma hardly moves across the corners, because the kit's threshold mismatch parameters are the same at every process corner, and the gm changes less than 20%.
+
 The rectangle on the marker layer 250/0 is not a layer of the kit, so Magic writes "Unknown layer/datatype in boundary, layer=250 type=0" as an error into the DRC and extraction logs of every pair and drops the shape. DRC, LVS and extraction are unaffected. The guard-ring rule deck reads the marker from the GDS with KLayout.
 
 ## cascode_mirror
