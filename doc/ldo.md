@@ -9,13 +9,13 @@ The first candidate is the follower core of the plan. A sense device MC (pfet_01
 | Part | Devices | Current at tt |
 | --- | --- | --- |
 | pass device | pass_array_f7_n36_s6, 252 um of pfet_01v8_lvt at L 0.35 um | load |
-| sense device MC | pfet_01v8_lvt 16 um / 0.35 um in an n-well of its own on VSNS | 1/8 of the pull-down: 31 nA at zero load, 2.0 uA at 0.1 mA, 2.5 uA at most |
+| sense device MC | pfet_01v8_lvt 16 um / 0.35 um in an n-well of its own on VSNS | 1/8 of the pull-down (31 nA at zero load, 2.0 uA at 0.1 mA, 2.5 uA at most) |
 | sense mirrors | nfet_01v8_lvt 1 um / 0.5 um units, pfet_01v8_lvt 1 um / 0.35 um units, p-channel ratio 1:8 into G | 2 x MC |
 | gate pull-down | nfet, 0.25 uA fixed plus 8 times the replica's current above its threshold, at most 20 uA | 0.25 uA, 15.6 uA at 0.1 mA |
 | load sensing | one 7 um finger of the pass device (1/36) with its gate on G and its drain held near VSNS by a p-channel cascode, into an nfet diode with a fixed 0.83 uA threshold sink, so the adaptive parts start at 30 uA of pass current | pass current / 36 |
-| inner-loop damping | about 0.7 pF of mim_array from VSNS into the source of a p-channel current buffer, whose drain joins the sense diode and whose standing current a matched sink takes out again; biased like the adaptive pull-down | none at zero load, about 10 uA at 0.1 mA |
-| slew-rate enhancer | a copy of MC's current against 1/16 of the pull-down; when MC falls to half its balance, a class-B nfet pulls G down | I_dn / 16 |
-| shunt | a copy of MC's current against 9/64 of the pull-down (the balance plus 12.5%); the excess drives an nfet diode mirrored 1:64 into an nfet from VSNS to VSS | off in regulation |
+| inner-loop damping | about 0.7 pF of mim_array from VSNS into the source of a p-channel current buffer, whose drain joins the sense diode and whose standing current a matched sink takes out again, biased like the adaptive pull-down | none at zero load, about 10 uA at 0.1 mA |
+| slew-rate enhancer | a class-B nfet on G, turned on by a comparison of MC's current with 1/16 of the pull-down, so when MC falls to half its balance | I_dn / 16 |
+| shunt | an nfet from VSNS to VSS, mirrored 1:64 from a diode that takes the excess of a copy of MC's current over 9/64 of the pull-down (the balance plus 12.5%) | off in regulation |
 | error amplifier | nfet_03v3_nvt pair (VREF against VSNS / 2), nfet cascode tail, pfet_01v8_lvt simple mirror load (4 um / 1 um), output VC with a 1 pF mim_array capacitor | 0.75 uA tail |
 | bias | an nfet_03v3_nvt follower from VREF onto a 1.2 Mohm poly resistor (0.5 uA), mirrored from a pfet diode, with an n-side input branch and a cascode-bias branch of 0.125 uA each | 0.75 uA |
 | divider | divider_w0p69_1to1 (two arms of 600 kohm in sky130_fd_pr__res_xhigh_po, 0.69 um wide), VSNS to VSS, MID to the amplifier | 1 uA |
@@ -34,8 +34,8 @@ The dropout row holds at VIN = 1.388 V with VOUT 1% low (1.188 V) and 5 mA. The 
 | --- | --- | --- | --- |
 | bare device, 252 um at 5 mA (mV) | 158.8 | 148.3 | passdrop, ss_hot_low, schematic (`drop_5m_mv`, `drop_5m_50_mv`) |
 | pass-array wiring (mV) | 15.5 | 15.2 | passdrop, ss_hot_low, extracted less schematic |
-| high-resistance extraction style, 4.0% of the array (mV) | 7.0 | 6.6 | the plan's 8785 against 8445 ohm um on the reference; not run again here |
-| top-level wiring allowance, 1 ohm at 5 mA (mV) | 5.0 | 5.0 | allowance; the pass array sits on the VIN and VOUT edge |
+| high-resistance extraction style, 4.0% of the array (mV) | 7.0 | 6.6 | the plan's 8785 against 8445 ohm um on the reference, not run again here |
+| top-level wiring allowance, 1 ohm at 5 mA (mV) | 5.0 | 5.0 | an allowance, as the pass array sits on the VIN and VOUT edge |
 | total (mV) | 186.3 | 175.1 | |
 | margin to 200 mV (mV) | 13.7 | 24.9 | |
 
@@ -70,7 +70,7 @@ With every line scaled with the width, the quiescent row holds up to 280.9 um of
 
 ### Pass width
 
-The window runs from 224.1 um (dropout, gate at 0.05 V) or 237.5 um (gate at 0.1 V) to 270.5 um (quiescent current with 1 uA of margin). The pass array takes fingers in even counts per segment, so 224 um (32 fingers) sits on the edge, and 252 um (36 fingers in six segments of six, the reference cell pass_array_f7_n36_s6) is the choice. It leaves 13.7 mV of dropout margin with the gate at 0.1 V (24.9 mV at 0.05 V) and 2.78 uA of quiescent margin at the R15 bound. Every figure of the reference cell applies to the design without scaling. A wider array would buy dropout margin at the cost of quiescent margin, and 38 fingers split into even segments only as nineteen segments of two.
+The window runs from 224.1 um (dropout, gate at 0.05 V) or 237.5 um (gate at 0.1 V) to 270.5 um (quiescent current with 1 uA of margin). The pass array takes fingers in even counts per segment, so 224 um (32 fingers) sits on the edge, and 252 um (36 fingers in six segments of six, the reference cell pass_array_f7_n36_s6) is the choice. It leaves 13.7 mV of dropout margin with the gate at 0.1 V (24.9 mV at 0.05 V) and 2.78 uA of quiescent margin at the R15 bound. Every figure of the reference cell applies to the design without scaling. A wider array would buy dropout margin at the cost of quiescent margin, and 38 fingers split into even segments only as nineteen segments of two or a single one.
 
 ### Headroom at ss_cold_low
 
@@ -118,7 +118,7 @@ When EN rises, G starts at VIN, VC at VSS and VOUT at 0 V. With VSNS low, MC car
 | Step at ss_cold_low, no load | Time (us) | Hand figures |
 | --- | --- | --- |
 | bias start-up | about 0.5 | the follower's 0.31 uA into about 0.2 pF of mirror gates |
-| VC slew to 0.903 V | 1.96 | VSNS 1.2 V less MC's 297.4 mV at 31 nA; tail 0.46 uA (0.75 uA x 0.614) into 1 pF |
+| VC slew to 0.903 V | 1.96 | VSNS 1.2 V less MC's 297.4 mV at 31 nA, reached by a tail of 0.46 uA (0.75 uA x 0.614) into 1 pF |
 | outer-loop settling to 12 mV | 0.61 | 2.5 time constants of 2 C / gm, gm 8.2 uS for 0.23 uA a side |
 | total | 3.07 | against 5 us |
 
