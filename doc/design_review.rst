@@ -225,9 +225,9 @@ A finding is high when it would let a binding row of the specification fail or g
      - The budget uses the kit's gm (bench headroom, 33.2 uS at 2 uA in saturation at ss_hot_low) and reads the chain by AC (bench innerloop). MC runs at 2 uA at 0.1 mA.
      - Bench innerloop at every corner (51.4 mV at ss_hot_low). Row load_undershoot at schematic level (step 3a part 2). Not built yet.
    * - F25
-     - In saturation the sense device's threshold falls below zero at the fast corners (-190.8 mV at 31 nA and -70.7 mV at 0.385 uA at ff_hot_high), so VC must rise above VSNS. At ff, 85 C and 1.4 V, VC near 1.30 V leaves 20 mV to the amplifier's swing limit by hand, and less if the shunt does not hold MC's current up.
-     - medium
-     - None yet. A longer MC would raise its threshold at the fast corners but take the spare at the bottom of VC at ss_cold_low (28 mV at L 0.5 um in a scratch run).
+     - In saturation the sense device's threshold falls below zero at the fast corners (-190.8 mV at 31 nA and -70.7 mV at 0.385 uA at ff_hot_high), so VC must rise above VSNS. At the crossing of ff, 85 C and 1.4 V the shunt holds MC near 0.181 uA, VC must reach about 1.307 V, and the amplifier's output stops near 1.277 V (VIN less 4 kT/q at 85 C). The outer loop loses control and VSNS settles about 30 mV low, against the 18 mV of row accuracy (benches headroom and passleak_gate at that corner in a scratch configuration, and a hand calculation).
+     - high
+     - None yet. A body on VIN raises MC's VSG by 36 mV at that corner but takes 38 mV from the bottom of VC's range at ss_cold_low, and a longer MC does the same at a higher cost. The amplifier's output range must widen or VC must be shifted.
      - The crossing of ff, 85 C and 1.4 V at schematic level (study:crossings_schematic, step 3b). Not run yet.
    * - F26
      - The candidate misses the load step at ff_hot_high. At 0.1 mA the pass gate sits 110 mV under VIN, so the pull-up units run at the edge of saturation and the chain gives 112.6 uS instead of 277 uS. The ramp error by r / (C w0^2) is 94.4 mV against 60 mV.

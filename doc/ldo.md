@@ -88,7 +88,9 @@ At ss, 1.4 V and -40 C every stacked path of the candidate fits. The levels come
 
 The native pair's VGS at 10 uA a side is 199.7 mV at this corner (pairoffset_nvt), so even a pair biased much harder leaves the cascode tail 0.21 V. MC sits in a well of its own on VSNS. With its body on VIN its VSG would be 508.4 mV instead of 469.8 mV (`vsg_sense_vin_mv`), which would cut the spare at the bottom of VC from 140 mV to 102 mV.
 
-The top of VC's range is set at the fast corners, where MC's threshold falls below zero in saturation. At ff_hot_high MC needs -70.7 mV at 0.385 uA (the shunt state at zero load) and -190.8 mV at 31 nA, so VC must reach 1.271 V, or 1.391 V were the shunt off, against a swing limit of VIN less 80 mV, 1.72 V. At the crossing of ff, 85 C and 1.4 V the limit is 1.32 V. There a scratch run of the schematic reference shows 9.4 uA of leakage with the gate on VIN, more than the divider, so the shunt holds MC near 0.17 uA and VC near 1.30 V, 20 mV inside the limit. The crossing runs of part 2 must confirm it (review row F25).
+The top of VC's range is set at the fast corners, where MC's threshold falls below zero in saturation. At ff_hot_high MC needs -70.7 mV at 0.385 uA (the shunt state at zero load) and -190.8 mV at 31 nA, so VC must reach 1.271 V, or 1.391 V were the shunt off. The amplifier's output can rise to VIN less about 4 kT/q, 123 mV at 85 C, so 1.677 V at 1.8 V, which leaves 0.406 V.
+
+The crossing of ff, 85 C and 1.4 V does not fit. There the limit is 1.277 V. The reference leaks 9.71 uA with its gate on VIN, so the shunt holds MC at (9.71 - 1.35 + 9 x 0.38) / 65 = 0.181 uA, where MC needs about -107 mV (between its figures at 31 nA and 0.385 uA on a log scale), and VC must reach 1.307 V, 30 mV above the limit. The outer loop then loses control and VSNS settles about 30 mV low, outside the 18 mV of row accuracy. These levels come from `signoff sim signoff/prims.toml headroom passleak_gate` at that corner, in a scratch configuration outside the project that adds the crossing corners to a copy of signoff/prims.toml on commit b1cb354. A body on VIN raises MC's VSG by 36 mV at that corner (`vsg_sense_vin_mv`, 71.4 against 35.0 mV at 2.5 uA) and would nearly close the gap, at the cost of 38 mV at the bottom of the range at ss_cold_low. A longer MC does the same at a higher cost. Part 2 must widen the amplifier's output range or shift VC (review row F25), and the crossing runs of step 3b must show it.
 
 ### Load step
 

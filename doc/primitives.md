@@ -374,7 +374,7 @@ The bench `divider` holds TOP of each reference at 1.2 V and BOT and B at ground
 | ratio error sigma, 1:2, 300 samples at tt, extracted (%) | 0.680 | | | none |
 | total resistance, 1:2, extracted (kohm) | 441.4 | 507.4 | 375.2 | none |
 
-The figures come from `signoff sim signoff/prims.toml divider -j 2` on commit cb5ed45, with `--schematic` for the schematic rows and `--corner tt --samples 300` for the 300-sample ones. The worst of the 30 fixed-seed samples is -0.58%, which is 7 mV of VOUT. At ss_cold_low, the corner that signoff/prims.toml gained after those runs, the 1:1 cell reads a ratio error of 0.0158%, 1380.1 kohm (the same as at ss_hot_low, because both use high passives and ngspice drops the temperature coefficient) and a 30-sample sigma of 0.261% (`signoff sim signoff/prims.toml divider --corner ss_cold_low`, with and without `--samples 30`, on a commit that differs from b1cb354 only in documents).
+The figures come from `signoff sim signoff/prims.toml divider -j 2` on commit cb5ed45, with `--schematic` for the schematic rows and `--corner tt --samples 300` for the 300-sample ones. The worst of the 30 fixed-seed samples is -0.58%, which is 7 mV of VOUT. At ss_cold_low, the corner that signoff/prims.toml gained after those runs, the 1:1 cell reads a ratio error of 0.0158%, 1380.1 kohm (the same as at ss_hot_low, because both use high passives and ngspice drops the temperature coefficient) and a 30-sample sigma of 0.261% (`signoff sim signoff/prims.toml divider --corner ss_cold_low`, with and without `--samples 30`, on a commit that differs from b1cb354 only in documents). The same bench ran once outside CI at the crossings that signoff/prims.toml does not hold (ff and ss with low passives at 85 C and 1.4 V, ff with high passives at 85 C and 1.8 V), in a scratch configuration outside the project that adds them. None fails. The ratio error stays at 0.0157% and the 30-sample sigma at 0.261%, and the total follows the passives alone (1020.2 kohm with low, 1379.9 kohm with high), because the resistor has no MOS part and ngspice drops its temperature coefficient.
 
 The kit's model of this resistor carries mismatch. In signoff's mismatch runs its body resistance is spread by sw_mm_sky130_fd_pr__res_xhigh_po (4.64% um) over the square root of w times l of each instance, and its heads by 6.3% over the square root of w, and each extracted unit takes its own draw.
 
