@@ -36,6 +36,26 @@ def region(layout, cell, name):
     return shapes
 
 
+def labels(layout, cell, metals):
+    """Every port label on the label layers of the metals, as {text: (metal, point)}."""
+    found = {}
+    for metal in metals:
+        number, datatype = tech.LAYERS[f"{metal}_label"]
+        index = layout.find_layer(kdb.LayerInfo(number, datatype))
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found[shape.text.string] = (metal, shape.text.trans.disp)
+    return found
+
+
+def lands_on(shapes, point):
+    """Whether the label point lies on exactly one merged shape."""
+    probe = kdb.Region(kdb.Box(point.x, point.y, point.x + 1, point.y + 1))
+    return shapes.interacting(probe).count() == 1
+
+
 def gate_region(layout, cell):
     return region(layout, cell, "poly") & region(layout, cell, "diff")
 

@@ -109,17 +109,8 @@ def test_schematic_chains_each_arm_in_series(built, name):
 @pytest.mark.parametrize("name", DIVIDERS)
 def test_ports_are_labelled_on_metal(built, name):
     layout, top = facts.read_gds(built[name].gds, name)
-    found = {}
-    for metal in ("met1", "met2"):
-        number, datatype = tech.LAYERS[f"{metal}_label"]
-        index = layout.find_layer(kdb.LayerInfo(number, datatype))
-        if index is None:
-            continue
-        shapes = facts.region(layout, top, metal)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                point = shape.text.trans.disp
-                probe = kdb.Region(kdb.Box(point.x, point.y, point.x + 1, point.y + 1))
-                assert shapes.interacting(probe).count() == 1
-                found[shape.text.string] = metal
-    assert found == {"TOP": "met2", "MID": "met2", "BOT": "met2", "B": "met1"}
+    found = facts.labels(layout, top, ("met1", "met2"))
+    assert {text: metal for text, (metal, _) in found.items()} == {
+        "TOP": "met2", "MID": "met2", "BOT": "met2", "B": "met1"}
+    for metal, point in found.values():
+        assert facts.lands_on(facts.region(layout, top, metal), point)

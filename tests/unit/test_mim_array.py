@@ -111,12 +111,8 @@ def test_ports_are_labelled_on_metal(built, name):
     cell = built[name]
     layout, top = facts.read_gds(cell.gds, name)
     met3 = facts.region(layout, top, "met3")
-    number, datatype = mim_array.tech.LAYERS["met3_label"]
-    texts = {}
-    for shape in top.shapes(layout.find_layer(kdb.LayerInfo(number, datatype))).each():
-        if shape.is_text():
-            texts[shape.text.string] = shape.text.trans.disp
+    texts = facts.labels(layout, top, ("met3",))
     ports = [f"{kind}{index}" for index in range(1, cell.params.capacitors + 1) for kind in "TB"]
     assert sorted(texts) == sorted(ports + ["DUM"])
-    for point in texts.values():
-        assert met3.interacting(kdb.Region(kdb.Box(point.x, point.y, point.x + 1, point.y + 1))).count() == 1
+    for _, point in texts.values():
+        assert facts.lands_on(met3, point)

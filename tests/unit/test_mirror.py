@@ -1,6 +1,5 @@
 from fractions import Fraction
 
-import klayout.db as kdb
 import pytest
 
 from cayldo import cells, schematic, tech
@@ -88,15 +87,7 @@ def test_every_unit_sits_between_dummy_gates(built, name):
 def test_ports_are_labelled_on_metal(built, name):
     cell = built[name]
     layout, top = facts.read_gds(cell.gds, name)
-    found = {}
-    for metal in ("met1", "met2"):
-        number, datatype = tech.LAYERS[f"{metal}_label"]
-        index = layout.find_layer(kdb.LayerInfo(number, datatype))
-        if index is None:
-            continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found[shape.text.string] = metal
+    found = facts.labels(layout, top, ("met1", "met2"))
     params = cell.params
     expected = {params.branch(index) for index in range(len(params.ratios))} | {params.rail}
     if params.cascode:

@@ -55,9 +55,6 @@ def test_array_short_of_full_load_prints_no_figure(tmp_path):
 
 def test_array_above_light_load_with_the_gate_on_vin_prints_no_figure(tmp_path):
     assert run("leaky.spice", tmp_path, ()) == {}
-
-
-def test_array_above_light_load_with_the_gate_on_vin_fails(tmp_path):
     with pytest.raises(BenchError):
         run("leaky.spice", tmp_path)
 
