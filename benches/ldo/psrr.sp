@@ -10,8 +10,11 @@ iload vout 0 {iload}
 
 * The kit's poly resistor model turns its resistance negative some hundred
 * volts across a unit, and a cold solve can land there with the divider's
-* middle at hundreds of volts, so the solve starts near regulation.
-.nodeset v(vout)=1.2 v(xldo.mid)=0.6
+* middle or inner nodes at hundreds of volts. The solve therefore starts
+* near regulation, and a solve that fails steps the sources rather than
+* gmin, because gmin stepping has settled on such a solution.
+.nodeset v(vout)=1.2 v(xldo.mid)=0.6 v(xldo.xdivider.a1)=0.9 v(xldo.xdivider.b1)=0.3
+.option gminsteps=0
 
 .control
 ac dec 10 10k 1meg
