@@ -21,7 +21,7 @@ vfloor floor 0 {vdd}
 .control
 foreach load 5m 2.5m
   alter iload dc = $load
-  dc vin 1.8 1.2 -2m
+  dc vin 1.8 1.2 -5m
   let vo = v(vout)
   let vi = v(vin)
   let gate = v(xldo.gate)
