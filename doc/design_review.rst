@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs, reading and the review of the LDO's first candidate turned up since (F1 to F36). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
+This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs, reading and the review of the LDO's first candidate turned up since (F1 to F43). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
 
 A finding is high when it would let a binding row of the specification fail or give a wrong sign-off verdict, medium when it makes a stretch row fail or a figure or check mislead without a binding row failing, and low when it costs area, time or clarity but leaves every figure right.
 
@@ -252,8 +252,8 @@ A finding is high when it would let a binding row of the specification fail or g
    * - F30
      - The kit's xhigh_po model lowers its body resistance with the voltage across a unit and turns it negative some hundred volts across one. A cold operating point of the LDO at 5 mA at ss_hot_low settled with the divider's middle at 740 V and VOUT at 0.58 V, and other runs stop with "out of range for ^" inside a Newton step, which voids them.
      - high
-     - The benches start from a nodeset near regulation and reach 5 mA by a load sweep, the dropout sweep ends at 1.2 V, and an off pfet's drain junction holds MID under VIN plus a diode. Two dropout corners and one mismatch sample are still voided.
-     - Runs of signoff/ldo.toml on commit b7422d5. The voided items stand in signoff/pending.
+     - The benches start from a nodeset near regulation and reach 5 mA by a load sweep, the dropout sweep ends at 1.2 V, and junctions hold MID between a diode under VSS and a diode over VIN. The inner nodes followed later (F42).
+     - Runs of signoff/ldo.toml; none was voided on commit da6f28b or later.
    * - F31
      - Mirror units of pfet_01v8_lvt at 0.35 um and nfet_01v8_lvt at 0.5 um in weak inversion carry 1.8 to 2.0 times and 1.24 times more current at 1.2 V across them than at 0.4 V. The first drawing's matched source and sink of the damping buffer differed by 2.7 times, and the cell settled with VOUT at 0 V at tt.
      - high
@@ -275,12 +275,47 @@ A finding is high when it would let a binding row of the specification fail or g
      - Removed from the first candidate, which runs a fixed d.
      - Attempts 1 and 2 in doc/ldo.md, Inner loop.
    * - F35
-     - The first candidate's inner loop crosses at 4 to 13 MHz with a load, with phase margins of -60 to -124 deg, so the cell oscillates. Load step, enable and the dropout sweep give the figures of an oscillating cell.
+     - The first candidate's inner loop crossed at 4 to 13 MHz with a load, with phase margins of -60 to -124 deg, because the gate's pull-up came through two current mirrors at 62.5 nA whose poles lay below the crossing. Indirect compensation from VSNS through a common-gate buffer did not help, since the buffer passes the capacitor's current only up to gm / C_f (about 1.2 MHz for 0.5 uA and 2 pF in a scratch run), above which the gate integrates again.
      - high
-     - None yet. Four attempts are in doc/ldo.md. Step 3b runs the rival on the same benches.
-     - Rows phase_margin, load_undershoot, enable_settle, dropout and ron_prediction on the schematic, in signoff/pending.
+     - A capacitor of 1.5 pF from VSNS to the gate gives the gate a flat gain of about 0.8 of VSNS above the mirrors' poles (F37), the pull-up mirror runs 1:1, and the amplifier's integrator sits well under the zero-load crossing (doc/ldo.md, Inner loop).
+     - Row phase_margin on the schematic, 51.0 to 111.3 deg over the 16 runs.
    * - F36
      - The load bench never checks VOUT before the step, so a stand-in stuck at VIN reads 9.8 mV for both figures. The bench runner passes an element without a value, which ngspice only warns about, and the iq deck then prints 0.
      - medium
      - None yet. Both are listed misses, marked xfail in the benches' tests.
      - tests/unit/test_ldo_load_bench.py and test_ldo_iq_bench.py.
+   * - F37
+     - The plan rules out a capacitor on the gate node, and the candidate now has one from VSNS. The gate then follows VSNS rather than VIN at 100 kHz, so the rejection of ripple on VIN falls from 31 to 59 dB to -0.6 to 1.9 dB (with the capacitor left open the reviewer's scratch run read 40.6 dB at tt, 100 uA).
+     - medium
+     - None in this candidate; psrr_100k is a stretch row and is printed as missed. Step 3b weighs it against the rival.
+     - Bench psrr on the schematic.
+   * - F38
+     - With a 1 uA divider the pass device's transconductance at zero load put the loop's crossing near 2 Mrad/s, too close to the amplifier's integrator, and at ff_hot_high MC had to sink 3.7 uA of leakage, which a 1 um by 4 um device did only with VC at 0.11 V, so the loop had no crossing. MC's current was also copied once more from VIN, 4.1 uA of the quiescent figure.
+     - high
+     - The divider draws about 16 uA (four xhigh_po units of 5.73 um by 48 um), which exceeds the leakage at ff_hot_high, so MC carries about d at every corner and the gate sits 9 mV under VIN there.
+     - Bench loop at ff_hot_high with no load (79 deg), bench iq (27.68 uA at ff_hot_high), and bench accuracy at ff with high passives in a scratch run (2.46 mV).
+   * - F39
+     - The slew-rate enhancer and the clamp tripped at d/2 and 2 d, which is about 25 mV at VSNS, so any ringing fired them and enable ended in a relay oscillation between the two.
+     - high
+     - They trip at d/8 and 8 d.
+     - Bench enable at four corners and three loads.
+   * - F40
+     - At start-up the amplifier integrates VC upward while VOUT is still low, and the cell overshoots to the pass device's limit (1.277 V at ss_cold_low into 240 ohm) before VC comes back at its slow rate.
+     - high
+     - VC waits on VREF with EN low, near the middle of its settled levels over the corners (0.46 to 0.74 V), and a copy of the enhancer's diode sinks VC while the enhancer is on. Larger holds pulled VC below its level at ss_hot_low.
+     - Bench enable, every run prints a figure.
+   * - F41
+     - The enable row misses. The outer loop's time constant is about 4 us, and it cannot be cut much, because the amplifier's integrator must stay under about a quarter of the zero-load crossing for the loop to keep its margin.
+     - high
+     - None in this candidate. Step 3b runs the rival on enable.
+     - Row enable_settle on the schematic, 7.8 to 18.7 us, in signoff/pending.
+   * - F42
+     - The divider's inner nodes can also settle hundreds of volts out. A loop run at ss_hot_low and 50 uA settled with the inner node at -295 V and VOUT at 3.4 V, and the reviewer's cold start from the off state at ss_hot_low found VOUT at 3.57 V with 358 to 407 V across each upper unit.
+     - high
+     - The benches seed the inner nodes too and step the sources rather than gmin when a solve fails. ngspice ignores a nodeset on a node that does not exist, so a renamed inner node would drop the seed without a word. No test solves from the off state yet (listed).
+     - Runs of signoff/ldo.toml, with no voided run.
+   * - F43
+     - The load step misses by about ten times. Within the 100 ns edge only the capacitor path moves the gate, by about 0.8 of VOUT's fall, and the gate must travel 0.45 V, so VOUT falls about 0.56 V. MC is cut off during the step and the enhancer's diode charges from d/2 and fires only after VOUT has bottomed.
+     - high
+     - None in this candidate, after three attempts (doc/ldo.md, Load step). The reviewer proposes a capacitive step detector into the enhancer and a matching dynamic pull-up. Step 3b runs the class-AB rival.
+     - Row load_undershoot on the schematic, 456.6 to 656.0 mV, in signoff/pending.

@@ -4,54 +4,53 @@ The LDO is drawn at schematic level as its first candidate. Its plan, ports and 
 
 ## First candidate
 
-The first candidate is the follower core of the plan, drawn as the Hdl21 module `cayldo/blocks/ldo/follower.py` and built to build/spice/ldo.spice as the cell `ldo`. A sense device MC (pfet_01v8_lvt, 16 um / 0.35 um in a well of its own on VSNS) has its source on VSNS and its gate on VC, the output of the outer error amplifier, so the inner loop holds VSNS one source-gate voltage above VC. The current of the sense diode is mirrored into a p-channel diode and from it 1:8 into the pass gate as the pull-up. The pull-down is eight times the d line, so in regulation the sense diode carries d. Every device is a kit device, and every loop that senses the output lands on VSNS (tests/unit/test_vsns_rule.py reads the built netlist for it).
+The first candidate is the follower core of the plan, drawn as the Hdl21 module `cayldo/blocks/ldo/follower.py` and built to build/spice/ldo.spice as the cell `ldo`. A sense device MC (pfet_01v8_lvt, 1 um by 4 um in a well of its own on VSNS) has its source on VSNS and its gate on VC, the output of the outer error amplifier, so the inner loop holds VSNS one source-gate voltage above VC. The current of the sense diode is mirrored into a p-channel diode and from it 1:1 into the pass gate as the pull-up, against a pull-down of one d, so in regulation the sense diode carries d. A capacitor from VSNS to the gate moves the gate with VSNS above the mirrors' poles. Every device is a kit device, and every path that senses the output lands on VSNS (tests/unit/test_vsns_rule.py reads the built netlist for it).
 
 | Part | Devices | Current at tt |
 | --- | --- | --- |
 | pass device | pass_array_f7_n36_s6, 252 um of pfet_01v8_lvt at L 0.35 um | load |
-| sense device MC | pfet_01v8_lvt 16 um / 0.35 um, body on VSNS | d plus 0.25 uA |
-| sense mirrors | cascode_mirror cells of nfet_01v8_lvt and pfet_01v8_lvt, 1 um / 1 um units, 1:8 into the gate | 8 d into the gate |
-| pull-up cap | an nfet_01v8_lvt of four d units in series with the copy that feeds the p-channel diode, so that MC's current at zero load stays off VIN | at most 4 d |
-| gate pull-down | 16 units of the d line | 8 d = 0.5 uA |
-| d line | one unit of the bias mirror, 62.5 nA | 62.5 nA |
-| slew-rate enhancer | the rest of d / 2 when the sense diode carries less, into a diode mirrored 1:32 onto the gate | at most 16 d |
-| gate clamp | pfet_01v8 from VIN to the gate, turned on when the sense diode carries more than 2 d, slowed by about 0.5 pF | off in regulation |
-| damping | two mim units of 12 um from VSNS into a common-gate pfet_01v8_lvt whose drain joins the sense diode, 0.5 uA standing current against a 0.75 uA sink | 0.5 uA |
-| error amplifier | nfet_03v3_nvt pair of 40 um / 0.9 um a side (VREF against VSNS / 2), folded into pfet_01v8_lvt cascodes, cascoded nfet_01v8_lvt mirror load, 2 pF of mim on VC | 0.75 uA tail, 0.625 uA in each folding source |
+| sense device MC | pfet_01v8_lvt 1 um / 4 um, body on VSNS | d |
+| sense mirrors | cascode_mirror cells of nfet_01v8_lvt and pfet_01v8_lvt, 1 um / 1 um units, 1:1 into the gate | d into the gate |
+| gate pull-down | two units of the d line | d = 62.5 nA |
+| capacitor to the gate | three mim units of 16 um from VSNS to the gate, 1.5 pF | none |
+| slew-rate enhancer | when MC carries under d / 8, the rest of d / 2 flows into a diode mirrored 1:32 onto the gate | at most 16 d |
+| gate clamp | pfet_01v8 from VIN to the gate, turned on when MC carries more than 8 d, slowed by one mim unit | off in regulation |
+| error amplifier | nfet_03v3_nvt pair of 40 um / 0.9 um a side (VREF against VSNS / 2), folded into pfet_01v8_lvt cascodes, cascoded nfet_01v8_lvt mirror load, 5 pF of mim on VC | 0.19 uA tail, 0.375 uA in each folding source |
+| VC preset and hold | an nfet that ties VC to VREF with EN low, and an nfet copy of the enhancer's diode that sinks VC while the enhancer is on | none in regulation |
 | bias | nfet_03v3_nvt follower from VREF onto 1.2 Mohm of poly, mirrored from a pfet_01v8_lvt diode | 0.5 uA |
-| divider | divider_w0p69_1to1, VSNS to VSS, MID to the amplifier, with an off pfet whose drain junction holds MID under VIN plus a diode | 1 uA |
+| divider | divider_w5p73_1to1, four xhigh_po units of 5.73 um by 48 um, VSNS to VSS, MID to the amplifier, with junctions that hold MID between a diode under VSS and a diode over VIN | 16.5 uA |
 
-At zero load the pass device leaks more than the divider takes at the fast, hot corner. VSNS then rises until MC sinks the excess, the sense diode carries more than 2 d, and the clamp holds the gate on VIN, where the leakage is least. MC is therefore the adaptive shunt, and its current reaches VIN only through the capped copy. The folded amplifier holds both drains of the input pair at the same level, so its systematic offset does not move with VC. With EN low a pfet pulls the gate to VIN, VC and the bias follower are switched off, and an nfet from VSNS to VSS discharges VOUT.
+The divider draws more than the pass device leaks at ff_hot_high (18.9 uA with the gate on VIN), so at zero load the gate sits a few millivolts under VIN and MC carries about d at every corner of the configuration. MC remains the sink for any leakage beyond the divider, and the clamp then holds the gate on VIN, where the leakage is least. The folded amplifier holds both drains of the input pair at one level, so its systematic offset does not move with VC. With EN low a pfet pulls the gate to VIN, the bias follower is switched off, VC waits on VREF and an nfet from VSNS to VSS discharges VOUT.
 
-The candidate differs from the sketch for which the budgets below were written. It has no load-adaptive bias, no shunt device and a folded-cascode amplifier, for the reasons under Inner loop, and its inner loop does not yet meet the phase margin row.
+The candidate departs from the plan in two places. It has a capacitor on the gate node, which the plan rules out, because without a flat path from VSNS to the gate its inner loop could not be made stable (Inner loop, below), and the gate then follows VSNS rather than VIN, which costs the ripple rejection (review row F37). It has no load-adaptive bias and no shunt device beside MC (review row F34). The divider draws 16.5 uA rather than the 1 uA of the budgets below.
 
 ## Schematic figures
 
-Every figure comes from `signoff run signoff/ldo.toml` on commit b7422d5, on the schematic of `ldo` (no layout yet), and is the worst over the loads of the row at that corner. The mismatch row ran 30 samples at tt.
+Every figure comes from `signoff run signoff/ldo.toml` on commit 958d803, on the schematic of `ldo` (no layout yet), and is the worst over the loads of the row at that corner. The mismatch row ran 30 samples at tt.
 
 | Row | Limit | tt | ss_hot_low | ff_hot_high | ss_cold_low |
 | --- | --- | --- | --- | --- | --- |
-| dropout (mV) | 200 | 381.2 | voided | 281.0 | voided |
-| quiescent (uA) | 30 | 5.82 | 4.82 | 26.08 | 3.87 |
-| enable_settle (us) | 5 | final value off at all three loads | 9.01 at 240 ohm, final value off at the others | 6.83 at 1g, final value off at the others | 19.92 at 240 ohm, final value off at the others |
-| load_undershoot (mV) | 60 | 2650 | 2222 | 2851 | 1145 |
-| phase_margin (deg) | 45 | -124.4 | -101.3 | -119.4, no crossing at zero load | -116.7 |
-| accuracy (mV) | 18 | 1.21 | 4.10 | 7.98 | 0.94 |
-| accuracy_mismatch (mV) | 18 | 15.02 worst of 29 samples, sample 10 voided | | | |
-| ron_prediction (%) | 20 | 195.5 | voided | -49.7 | voided |
-| shutdown_vout (mV) | 50 | 0.05 | 0.17 | 9.68 | 0.00 |
-| psrr_100k (dB, stretch) | 20 | 59.0 | 31.4 | 39.7 | 41.9 |
-| on_resistance (ohm, stretch) | 40 | 76.2 | voided | 56.2 | voided |
-| dropout_half_load (mV, stretch) | 100 | 64.5 | voided | 279.6 | voided |
-| load_overshoot (mV, stretch) | 60 | 453.7 | 198.0 | 2750 | 639.3 |
-| gain_margin (dB, stretch) | 10 | -46.3 | -22.5 | -43.7 | -32.5 |
-| shutdown_current (uA, stretch) | 1 | 0.26 | 0.54 | 47.9 | 0.00 |
+| dropout (mV) | 200 | 124.95 | 149.66 | 123.86 | 129.71 |
+| quiescent (uA) | 30 | 20.15 | 17.43 | 27.68 | 16.96 |
+| enable_settle (us) | 5 | 10.76 | 17.06 | 13.30 | 18.70 |
+| load_undershoot (mV) | 60 | 558.82 | 601.40 | 656.00 | 456.58 |
+| phase_margin (deg) | 45 | 83.32 | 51.03 | 79.13 | 64.26 |
+| accuracy (mV) | 18 | 1.10 | 1.80 | 2.14 | 0.52 |
+| accuracy_mismatch (mV) | 18 | 15.59 worst of 30 samples | | | |
+| ron_prediction (%) | 20 | -3.94 | -4.29 | -4.74 | -4.22 |
+| psrr_100k (dB, stretch) | 20 | 0.07 | -0.39 | 0.53 | -0.63 |
+| on_resistance (ohm, stretch) | 40 | 24.99 | 29.93 | 24.77 | 25.94 |
+| dropout_half_load (mV, stretch) | 100 | 65.04 | 78.19 | 65.01 | 67.71 |
+| load_overshoot (mV, stretch) | 60 | 481.60 | 188.51 | 530.29 | 191.36 |
+| gain_margin (dB, stretch) | 10 | no figure | no figure | no figure | no figure |
+| shutdown_current (uA, stretch) | 1 | 0.26 | 0.54 | 47.73 | 0.00 |
+| shutdown_vout (mV) | 50 | 0.05 | 0.17 | 9.63 | 0.00 |
 
-The static rows hold: quiescent current with 3.9 uA to spare at ff_hot_high (the gate sits 2.3 mV under VIN there, bench iq), accuracy at every corner, and VOUT with EN low. The gate's lowest level in dropout is printed by the dropout bench (R14). The dynamic rows fail because the inner loop oscillates (Inner loop, below), and the transient figures are those of an oscillating cell rather than of a step response. In a run marked voided, ngspice met the kit's poly resistor model in its negative region during a Newton step ("out of range for ^") and signoff discarded the run (review row F30). The dropout figures that did come out differ from a direct run of the same deck at tt (124.3 mV, 24.9 ohm, -3.7%), because the oscillating cell's operating points along the sweep are not unique, so they are not taken as the candidate's dropout.
+The dropout, quiescent, phase margin, accuracy, mismatch, R_on prediction and shutdown rows hold at every corner, and enable and load step miss. Every run printed its figure except gain_margin, whose bench prints none because the loop's phase never reaches -180 deg between 1 Hz and 10 GHz, so the margin has no bound in the band. The gate's lowest level in dropout is 0.6 to 12 mV (bench dropout, R14), and the gate sits 9.0 mV under VIN at ff_hot_high with no load (bench iq, R15). The enable figures are long because VC starts from VREF and settles with the outer loop's time constant (Inner loop). At ff_hot_high the pass device leaks 47.7 uA with EN low, so shutdown_current stays missed as the shutdown section below foresaw.
 
 ## Inner loop
 
-The sketch of the budgets took the pull-down from a one-finger replica of the pass device, so that d and the loop's speed follow the load. Drawn that way, the loop opened at the probe had a negative return at low frequency (a fall of the gate raises the pull-down at once, and with VOUT held the gate runs away), and the cell oscillated in every transient bench. The attempts on the inner loop so far, each run on the schematic at tt with the loop bench at 0, 100 uA and 5 mA (scratch runs of benches/ldo/loop.sp with the cell built from the candidate's parameters):
+The sketch of the budgets took the pull-down from a one-finger replica of the pass device, so that d and the loop's speed follow the load. Drawn that way, the loop opened at the probe had a negative return at low frequency (a fall of the gate raises the pull-down at once, and with VOUT held the gate runs away), and the cell oscillated in every transient bench. The attempts on the inner loop, each run on the schematic at tt with the loop bench at 0, 100 uA and 5 mA unless the line says otherwise (scratch runs of benches/ldo/loop.sp with the cell built from the candidate's parameters):
 
 | Attempt | Change | Phase margin at 0 / 100 uA / 5 mA (deg) |
 | --- | --- | --- |
@@ -59,10 +58,23 @@ The sketch of the budgets took the pull-down from a one-finger replica of the pa
 | 2 | the adaptive part of d low-passed at about 2.4 us and its ceiling lowered to 0.5 uA | still oscillating in the load transient at tt |
 | 3 | damping capacitor raised from 2 to 8 units | 42.0 / -111.7 / -145.5 |
 | 4 | no load-adaptive bias, fixed d of 62.5 nA | 8.6 / -59.1 / -112.4, with the return positive at low frequency |
+| 5 | the damping capacitor's current through an nfet common-gate buffer straight into the gate | 16.7 / -12.6 (50 uA) / 2.0 |
+| 6 | a capacitor of 4 pF from VSNS to the gate, 1:2 sense mirrors, a 12 uA divider | 91.4 (50 uA) / 99.0 with a load, but no reading at zero load, where the phase rose past +180 deg, and enable rang |
+| 7 | as 6 with 1:1 mirrors, a 16.5 uA divider, the enhancer and clamp at d/8 and 8 d, VC preset and held | 83.3 / 92.2 (50 uA) / 101.0, and 51.0 to 111.3 over the four corners |
 
-The loop crosses at 0.7 MHz with no load and at 7 to 13 MHz with a load, where the sense mirrors and the damping buffer lag by more than the damping zero gives. The sketch placed w0 near 14 MHz on mirror units of 0.35 um and 0.5 um, but in weak inversion such units carry 1.8 to 2.0 times (p) and 1.24 times (n) more current at 1.2 V across them than at 0.4 V (scratch sweep of a 1 um wide device at tt), which moved every ratio trip and latched the first drawing with VOUT at 0 V. The candidate therefore uses 1 um units, whose ratio error is 1.04 (p) and 1.16 (n), and pays with lower mirror poles. The load step needs the fast loop and the quiescent row forbids the standing currents that would buy it, so this candidate misses phase margin, load step and enable at schematic level. Step 3b runs the rival on the same benches.
+The loop gain is (r + w_z / s + w_z w_a / s^2) x gm_p x Z_L, where r is the share of the gate's capacitance that the capacitor from VSNS makes up (about 0.8), w_z the ratio of MC's transconductance through the mirrors to that capacitor, w_a the amplifier's integrator (its transconductance over twice its 5 pF), and Z_L the load's impedance with 100 pF. Above the output pole the capacitor path alone crosses at r gm_p / C_L, which at zero load depends on the pass current that the divider sets (about 3 Mrad/s for 16.5 uA). The two integrators must stay under it (by hand at tt, w_z is about 1.1 Mrad/s and w_a about 0.26 Mrad/s), or the gain dips below one where the integrating and proportional paths cancel and the loop crosses again with little margin. This bounds the outer loop's time constant at about 4 us, which sets the enable figures. The buffer of attempt 5 passes the capacitor's current only up to its gm over the capacitor (1.2 MHz for 0.5 uA and 2 pF), above which the gate integrates again.
+
+The slew-rate enhancer and the clamp first tripped at d/2 and 2 d, only about 25 mV at VSNS, and every ringing fired them, so enable ended in a relay oscillation between the two. Tripping at d/8 and 8 d cured it. At start-up the amplifier winds VC up while VOUT is still low and the cell overshoots to the pass device's limit, so VC is preset to VREF, the middle of its settled levels over the corners (0.46 V at ss_cold_low to 0.74 V at ff_hot_high), and held while the enhancer is on.
+
+Mirror units of 1 um length stay, because short units in weak inversion carry 1.8 to 2.0 times (p) and 1.24 times (n) more current at 1.2 V across them than at 0.4 V (review row F31).
+
+## Load step
+
+The load step misses by about ten times (456.6 to 656.0 mV against 60 mV). Within the 100 ns edge only the capacitor path moves the gate, by about 0.8 of VOUT's fall, and the gate must travel 0.45 V from 0.1 mA to 5 mA, so VOUT falls more than 0.5 V before the enhancer acts. Three attempts in this candidate were recorded: the first drawing, whose loop oscillated (1145 to 2851 mV), the buffer of attempt 5 above (an oscillating cell), and the present candidate. The budget below asks for a loop natural frequency of 9e7 rad/s, which no path through the 62.5 nA mirrors can carry inside the quiescent row. The row stays in signoff/pending with its figure, and step 3b runs the class-AB rival on it.
 
 ## Budgets
+
+The budgets below were written for the sketch of step 3a part 1 and were not run again for the candidate above, which draws 16.5 uA in its divider, runs its mirrors 1:1 and has a capacitor on the gate.
 
 Every figure below comes from `signoff sim signoff/prims.toml BENCH --corner CORNER` on commit b1cb354, on the extracted reference cells unless the line says schematic (`--schematic`). The benches are passdrop, passleak_gate, passswing, passgate, headroom, innerloop (with `--at iload=50u,100u,500u,5m`), pairoffset_nvt and mirror_sweep. The candidate's own currents are design values at tt, scaled to each corner by hand.
 
