@@ -25,13 +25,13 @@ op
 
 * voltage injection, then current injection
 alter vprobe ac = 1
-ac dec 100 1 10g
+ac dec 100 1 10t
 let v1 = v(vout)
 let i1 = i(vprobe)
 set injected = $curplot
 alter vprobe ac = 0
 alter iprobe ac = 1
-ac dec 100 1 10g
+ac dec 100 1 10t
 let v2 = v(vout)
 let i2 = i(vprobe)
 let v1 = {$injected}.v1
@@ -50,6 +50,7 @@ let gm_count = 0
 let pm_deg = 0
 let ugf_hz = 0
 let gm_db = 0
+let gm_hz = 0
 let k = 0
 while k lt n - 1
   let a = gain_db[k]
@@ -70,6 +71,7 @@ while k lt n - 1
     let margin = -(gain_db[k] + x * (gain_db[k + 1] - gain_db[k]))
     if gm_count eq 0 or margin lt gm_db
       let gm_db = margin
+      let gm_hz = 10 ^ (lf[k] + x * (lf[k + 1] - lf[k]))
     end
     let gm_count = gm_count + 1
   end
@@ -77,15 +79,16 @@ while k lt n - 1
 end
 
 if pm_count eq 0
-  echo "note: the loop gain never crosses 1 between 1 Hz and 10 GHz"
+  echo "note: the loop gain never crosses 1 between 1 Hz and 10 THz"
 else
   echo "pm_deg = $&pm_deg"
   echo "ugf_hz = $&ugf_hz"
 end
 if gm_count eq 0
-  echo "note: the loop's phase never reaches -180 deg between 1 Hz and 10 GHz"
+  echo "note: the loop's phase never reaches -180 deg between 1 Hz and 10 THz"
 else
   echo "gm_db = $&gm_db"
+  echo "gm_hz = $&gm_hz"
 end
 .endc
 .end

@@ -7,7 +7,7 @@ from bench_runner import ROOT, BenchError, run as run_deck
 
 DECK = ROOT / "benches" / "ldo" / "loop.sp"
 CASES = ROOT / "tests" / "cases" / "ldo_loop"
-WANTED = ("pm_deg", "gm_db", "ugf_hz")
+WANTED = ("pm_deg", "gm_db", "ugf_hz", "gm_hz")
 
 
 def run(case, tmp_path, wanted=WANTED, deck=DECK):
@@ -54,7 +54,7 @@ def crossings(loop):
     unity, inverted = [], []
     phase = math.degrees(cmath.phase(loop(2j * math.pi)))
     low = 1.0
-    for k in range(1, 20001):
+    for k in range(1, 26001):
         high = 10 ** (k / 2000)
         step = math.degrees(cmath.phase(loop(2j * math.pi * high) / loop(2j * math.pi * low)))
 
@@ -78,6 +78,7 @@ def check(figures, loop):
     assert figures["pm_deg"] == pytest.approx(margin, abs=2)
     assert figures["ugf_hz"] == pytest.approx(frequency, rel=0.05)
     assert figures["gm_db"] == pytest.approx(min(inverted)[0], abs=0.5)
+    assert figures["gm_hz"] == pytest.approx(min(inverted)[1], rel=0.05)
     return unity, inverted
 
 
@@ -176,7 +177,7 @@ def test_phase_short_of_180_prints_no_gain_margin(tmp_path):
         return stages(s, second=lambda x: 10e3)
 
     figures = run("two_pole.spice", tmp_path, ("pm_deg", "ugf_hz"))
-    assert "gm_db" not in figures
+    assert not {"gm_db", "gm_hz"} & set(figures)
     unity, inverted = crossings(loop)
     assert not inverted
     assert figures["pm_deg"] == pytest.approx(unity[0][0], abs=2)
