@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs, reading and the review of the LDO's first candidate turned up since (F1 to F43). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
+This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs, reading and the review of the LDO's first candidate turned up since (F1 to F44). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
 
 A finding is high when it would let a binding row of the specification fail or give a wrong sign-off verdict, medium when it makes a stretch row fail or a figure or check mislead without a binding row failing, and low when it costs area, time or clarity but leaves every figure right.
 
@@ -312,10 +312,15 @@ A finding is high when it would let a binding row of the specification fail or g
    * - F42
      - The divider's inner nodes can also settle hundreds of volts out. A loop run at ss_hot_low and 50 uA settled with the inner node at -295 V and VOUT at 3.4 V, and the reviewer's cold start from the off state at ss_hot_low found VOUT at 3.57 V with 358 to 407 V across each upper unit.
      - high
-     - The benches seed the inner nodes too and step the sources rather than gmin when a solve fails. ngspice ignores a nodeset on a node that does not exist, so a renamed inner node would drop the seed without a word. No test solves from the off state yet (listed).
-     - Runs of signoff/ldo.toml, with no voided run.
+     - The benches seed the inner nodes too and step the sources rather than gmin when a solve fails. ngspice ignores a nodeset on a node that does not exist, so a test resolves every seeded node of every bench in the built netlist, and a renamed inner node fails it. No test solves from the off state yet (listed).
+     - Runs of signoff/ldo.toml, with no voided run; tests/unit/test_nodeset_rule.py.
    * - F43
      - The load step misses by about ten times. Within the 100 ns edge only the capacitor path moves the gate, by about 0.8 of VOUT's fall, and the gate must travel 0.45 V, so VOUT falls about 0.56 V. MC is cut off during the step and the enhancer's diode charges from d/2 and fires only after VOUT has bottomed.
      - high
      - None in this candidate, after three attempts (doc/ldo.md, Load step). The reviewer proposes a capacitive step detector into the enhancer and a matching dynamic pull-up. Step 3b runs the class-AB rival.
      - Row load_undershoot on the schematic, 456.6 to 656.0 mV, in signoff/pending.
+   * - F44
+     - On the schematic the loop's phase does not reach -180 deg below 10 GHz, so a bench that stops there prints no gain margin. The loop bench now sweeps to 10 THz and reads the margin at 37 to 416 GHz, where the schematic holds no wiring and the kit's models are far outside the range they were fitted on, so the figure says little about silicon.
+     - low
+     - The bench prints the frequency of the reading (`gm_hz`) beside the margin, and the extracted netlist of step 4b, with its wiring, reads the margin again. The figure stays a stretch row and gates nothing.
+     - Bench loop, 47.97 to 66.50 dB on the schematic on commit 8ba743c; tests/unit/test_ldo_loop_bench.py checks gm_hz against the analytic loops.

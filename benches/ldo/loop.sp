@@ -23,7 +23,9 @@ iprobe 0 vout dc 0 ac 0
 .control
 op
 
-* voltage injection, then current injection
+* voltage injection, then current injection. The sweep runs far past the
+* band that the schematic models, because on the schematic the loop's phase
+* reaches -180 deg only above 10 GHz; gm_hz says where the gain margin was read.
 alter vprobe ac = 1
 ac dec 100 1 10t
 let v1 = v(vout)

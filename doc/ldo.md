@@ -26,7 +26,7 @@ The candidate departs from the plan in two places. It has a capacitor on the gat
 
 ## Schematic figures
 
-Every figure comes from `signoff run signoff/ldo.toml` on commit 958d803, on the schematic of `ldo` (no layout yet), and is the worst over the loads of the row at that corner. The mismatch row ran 30 samples at tt.
+Every figure comes from `signoff run signoff/ldo.toml` on commit 8ba743c, on the schematic of `ldo` (no layout yet), and is the worst over the loads of the row at that corner. The mismatch row ran 30 samples at tt.
 
 | Row | Limit | tt | ss_hot_low | ff_hot_high | ss_cold_low |
 | --- | --- | --- | --- | --- | --- |
@@ -42,11 +42,11 @@ Every figure comes from `signoff run signoff/ldo.toml` on commit 958d803, on the
 | on_resistance (ohm, stretch) | 40 | 24.99 | 29.93 | 24.77 | 25.94 |
 | dropout_half_load (mV, stretch) | 100 | 65.04 | 78.19 | 65.01 | 67.71 |
 | load_overshoot (mV, stretch) | 60 | 481.60 | 188.51 | 530.29 | 191.36 |
-| gain_margin (dB, stretch) | 10 | no figure | no figure | no figure | no figure |
+| gain_margin (dB, stretch) | 10 | 56.84 | 47.97 | 57.08 | 50.95 |
 | shutdown_current (uA, stretch) | 1 | 0.26 | 0.54 | 47.73 | 0.00 |
 | shutdown_vout (mV) | 50 | 0.05 | 0.17 | 9.63 | 0.00 |
 
-The dropout, quiescent, phase margin, accuracy, mismatch, R_on prediction and shutdown rows hold at every corner, and enable and load step miss. Every run printed its figure except gain_margin, whose bench prints none because the loop's phase never reaches -180 deg between 1 Hz and 10 GHz, so the margin has no bound in the band. The gate's lowest level in dropout is 0.6 to 12 mV (bench dropout, R14), and the gate sits 9.0 mV under VIN at ff_hot_high with no load (bench iq, R15). The enable figures are long because VC starts from VREF and settles with the outer loop's time constant (Inner loop). At ff_hot_high the pass device leaks 47.7 uA with EN low, so shutdown_current stays missed as the shutdown section below foresaw.
+The dropout, quiescent, phase margin, accuracy, mismatch, R_on prediction and shutdown rows hold at every corner, and enable and load step miss. Every run printed its figure. The loop's phase reaches -180 deg only between 37 and 416 GHz (`gm_hz`), so the loop bench sweeps to 10 THz, and the gain margin is read where the schematic holds no wiring and the kit's models are far outside the range they were fitted on (review row F44). At tt with no load the phase is -160 deg at 10 GHz, where the loop gain is 74 dB down (a scratch copy of that run with the sweep printed). The figures of the other rows agree with those of the run on commit 958d803 to the two decimals of the table; only the loop bench changed between the two. The gate's lowest level in dropout is 0.6 to 12 mV (bench dropout, R14), and the gate sits 9.0 mV under VIN at ff_hot_high with no load (bench iq, R15). The enable figures are long because VC starts from VREF and settles with the outer loop's time constant (Inner loop). At ff_hot_high the pass device leaks 47.7 uA with EN low, so shutdown_current stays missed as the shutdown section below foresaw.
 
 ## Inner loop
 
