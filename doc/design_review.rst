@@ -282,8 +282,8 @@ A finding is high when it would let a binding row of the specification fail or g
    * - F36
      - The load bench never checks VOUT before the step, so a stand-in stuck at VIN reads 9.8 mV for both figures. The bench runner passes an element without a value, which ngspice only warns about, and the iq deck then prints 0.
      - medium
-     - None yet. Both are listed misses, marked xfail in the benches' tests.
-     - tests/unit/test_ldo_load_bench.py and test_ldo_iq_bench.py.
+     - The load bench judges each step from VOUT just before its edge, which must lie within 18 mV of 1.2 V (row accuracy's bound), and prints no figure for a step that starts out of regulation. The element without a value stays a listed miss, marked xfail in the iq bench's test.
+     - tests/unit/test_ldo_load_bench.py (the stuck stand-in and levels 17.5 and 18.5 mV off on either side, before either edge) and test_ldo_iq_bench.py.
    * - F37
      - The plan rules out a capacitor on the gate node, and the candidate now has one from VSNS. The gate then follows VSNS rather than VIN at 100 kHz, so the rejection of ripple on VIN falls from 31 to 59 dB to -0.6 to 1.9 dB (with the capacitor left open the reviewer's scratch run read 40.6 dB at tt, 100 uA).
      - medium
@@ -312,7 +312,7 @@ A finding is high when it would let a binding row of the specification fail or g
    * - F42
      - The divider's inner nodes can also settle hundreds of volts out. A loop run at ss_hot_low and 50 uA settled with the inner node at -295 V and VOUT at 3.4 V, and the reviewer's cold start from the off state at ss_hot_low found VOUT at 3.57 V with 358 to 407 V across each upper unit.
      - high
-     - The benches seed the inner nodes too and step the sources rather than gmin when a solve fails. ngspice ignores a nodeset on a node that does not exist, so a test resolves every seeded node of every bench in the built netlist, and a renamed inner node fails it. No test solves from the off state yet (listed).
+     - The benches seed the inner nodes too and step the sources rather than gmin when a solve fails. ngspice skips a nodeset on a node that does not exist with only a warning in the log, so a test resolves every seeded node of every bench in the built netlist, and a renamed inner node fails it. No test solves from the off state yet (listed).
      - Runs of signoff/ldo.toml, with no voided run; tests/unit/test_nodeset_rule.py.
    * - F43
      - The load step misses by about ten times. Within the 100 ns edge only the capacitor path moves the gate, by about 0.8 of VOUT's fall, and the gate must travel 0.45 V, so VOUT falls about 0.56 V. MC is cut off during the step and the enhancer's diode charges from d/2 and fires only after VOUT has bottomed.

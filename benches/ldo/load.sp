@@ -26,7 +26,20 @@ meas tran before_down find v(vout) at=25.1u
 meas tran greatest max v(vout) from=25.1u to=35u
 let undershoot_mv = (before_up - least) * 1000
 let overshoot_mv = (greatest - before_down) * 1000
-echo "undershoot_mv = $&undershoot_mv"
-echo "overshoot_mv = $&overshoot_mv"
+
+* Each step is judged from a regulated level: an output more than 18 mV
+* from 1.2 V before an edge (row accuracy's bound) prints no figure for it.
+let up_error_mv = abs(before_up - 1.2) * 1000
+let down_error_mv = abs(before_down - 1.2) * 1000
+if up_error_mv gt 18
+  echo "note: VOUT before the rising step is $&up_error_mv mV from 1.2 V; undershoot_mv is left out"
+else
+  echo "undershoot_mv = $&undershoot_mv"
+end
+if down_error_mv gt 18
+  echo "note: VOUT before the falling step is $&down_error_mv mV from 1.2 V; overshoot_mv is left out"
+else
+  echo "overshoot_mv = $&overshoot_mv"
+end
 .endc
 .end

@@ -1,11 +1,11 @@
 """Every node that a bench seeds with .nodeset or .ic exists in the bench or the built cell.
 
-ngspice ignores a .nodeset or .ic on a node that does not exist without a
-word, so a renamed inner node of the divider would drop the seed that keeps the
-solve off its false solutions (review row F42). The rule reads the bench's
-element lines and the built netlist and resolves each seeded node down the
-instance path, as ngspice names it (v(xldo.xdivider.a1)). Names compare
-without case, as in ngspice.
+ngspice skips a .nodeset or .ic on a node that does not exist with only a
+warning in the log, and the run goes on, so a renamed inner node of the divider
+would drop the seed that keeps the solve off its false solutions (review row
+F42). The rule reads the bench's element lines and the built netlist and
+resolves each seeded node down the instance path, as ngspice names it
+(v(xldo.xdivider.a1)). Names compare without case, as in ngspice.
 """
 
 import re

@@ -65,11 +65,32 @@ def test_ringing_source_reads_its_peak_not_its_final_drop(tmp_path):
     assert figures["overshoot_mv"] == pytest.approx(peak_mv, rel=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="the deck does not judge VOUT before the step, so an "
-                   "output stuck at VIN reads two small steps")
 def test_output_stuck_at_vin_prints_no_figure(tmp_path):
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError, match="VOUT before the rising step is 5\\d\\d.\\d+ mV from 1.2 V"):
         run("stuck_high.spice", tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(1.2175, 1.1825), (1.1825, 1.2175)])
+def test_levels_just_inside_the_bound_read_both_steps(tmp_path, first, second):
+    figures = run("level.spice", tmp_path, first=first, second=second)
+
+    # 4.9 mA through 1 ohm at each edge; the source's move at 15 us lies inside
+    # the window of the undershoot, and counts where it goes down
+    least = min(first - 4.9e-3, second)
+    assert figures["undershoot_mv"] == pytest.approx((first - least) * 1e3, abs=0.05)
+    assert figures["overshoot_mv"] == pytest.approx(4.9, abs=0.05)
+
+
+@pytest.mark.parametrize("first", [1.2185, 1.1815])
+def test_level_just_past_the_bound_before_the_rising_step_fails(tmp_path, first):
+    with pytest.raises(BenchError, match=r"VOUT before the rising step is 18\.[45]\d* mV"):
+        run("level.spice", tmp_path, first=first)
+
+
+@pytest.mark.parametrize("second", [1.2185, 1.1815])
+def test_level_just_past_the_bound_before_the_falling_step_fails(tmp_path, second):
+    with pytest.raises(BenchError, match=r"VOUT before the falling step is 18\.[45]\d* mV"):
+        run("level.spice", tmp_path, second=second)
 
 
 def test_missing_cell_fails(tmp_path):
