@@ -320,7 +320,7 @@ A finding is high when it would let a binding row of the specification fail or g
      - None in this candidate, after three attempts (doc/ldo.md, Load step). The reviewer proposes a capacitive step detector into the enhancer and a matching dynamic pull-up. Step 3b runs the class-AB rival.
      - Row load_undershoot on the schematic, 456.6 to 656.0 mV, in signoff/pending.
    * - F44
-     - On the schematic the loop's phase does not reach -180 deg below 10 GHz, so a bench that stops there prints no gain margin. The loop bench now sweeps to 10 THz and reads the margin at 37 to 416 GHz, where the schematic holds no wiring and the kit's models are far outside the range they were fitted on, so the figure says little about silicon.
+     - On the schematic the loop's phase does not reach -180 deg below 10 GHz, so a bench that stops there prints no gain margin. The loop bench now sweeps to 10 THz and reads the margin at 37 to 416 GHz, far above any frequency at which the cell works, where the schematic holds no wiring, so the figure says little about silicon.
      - low
      - The bench prints the frequency of the reading (`gm_hz`) beside the margin, and the extracted netlist of step 4b, with its wiring, reads the margin again. The figure stays a stretch row and gates nothing.
      - Bench loop, 47.97 to 66.50 dB on the schematic on commit 8ba743c; tests/unit/test_ldo_loop_bench.py checks gm_hz against the analytic loops.

@@ -46,7 +46,7 @@ Every figure comes from `signoff run signoff/ldo.toml` on commit 8ba743c, on the
 | shutdown_current (uA, stretch) | 1 | 0.26 | 0.54 | 47.73 | 0.00 |
 | shutdown_vout (mV) | 50 | 0.05 | 0.17 | 9.63 | 0.00 |
 
-The dropout, quiescent, phase margin, accuracy, mismatch, R_on prediction and shutdown rows hold at every corner, and enable and load step miss. Every run printed its figure. The loop's phase reaches -180 deg only between 37 and 416 GHz (`gm_hz`), so the loop bench sweeps to 10 THz, and the gain margin is read where the schematic holds no wiring and the kit's models are far outside the range they were fitted on (review row F44). At tt with no load the phase is -160 deg at 10 GHz, where the loop gain is 74 dB down (a scratch copy of that run with the sweep printed). The figures of the other rows agree with those of the run on commit 958d803 to the two decimals of the table; only the loop bench changed between the two. The gate's lowest level in dropout is 0.6 to 12 mV (bench dropout, R14), and the gate sits 9.0 mV under VIN at ff_hot_high with no load (bench iq, R15). The enable figures are long because VC starts from VREF and settles with the outer loop's time constant (Inner loop). At ff_hot_high the pass device leaks 47.7 uA with EN low, so shutdown_current stays missed as the shutdown section below foresaw.
+The dropout, quiescent, phase margin, accuracy, mismatch, R_on prediction and shutdown rows hold at every corner, and enable and load step miss. Every run printed its figure. The loop's phase reaches -180 deg only between 37 and 416 GHz (`gm_hz`), so the loop bench sweeps to 10 THz, and the gain margin is read far above any frequency at which the cell works, where the schematic holds no wiring (review row F44). At tt with no load the phase is -160 deg at 10 GHz, where the loop gain is 74 dB down (a scratch copy of that run with the sweep printed). The figures of the other rows agree with those of the run on commit 958d803 to the two decimals of the table; only the loop bench changed between the two. The load bench's check of VOUT before each edge, added after it on commit 46ec7e3, left the load figures as they were (`signoff run signoff/ldo.toml --only spec`). The gate's lowest level in dropout is 0.6 to 12 mV (bench dropout, R14), and the gate sits 9.0 mV under VIN at ff_hot_high with no load (bench iq, R15). The enable figures are long because VC starts from VREF and settles with the outer loop's time constant (Inner loop). At ff_hot_high the pass device leaks 47.7 uA with EN low, so shutdown_current stays missed as the shutdown section below foresaw.
 
 ## Inner loop
 
