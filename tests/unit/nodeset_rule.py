@@ -47,11 +47,9 @@ def check(bench, netlist):
     nets, instances, seeds = read_bench(bench)
     if not seeds:
         raise RuleError("the bench seeds no node")
-    resolved = []
-    for path, value in seeds:
+    for path, _ in seeds:
         resolve(path, nets, instances, subckts)
-        resolved.append((path, value))
-    return resolved
+    return seeds
 
 
 def read_bench(text):
@@ -80,7 +78,7 @@ def read_bench(text):
         elif head.startswith("x"):
             if len(words) < 3:
                 raise RuleError(f"line {number}: instance {words[0]} needs nets and a cell")
-            instances[head] = (words[-1].lower(), [word.lower() for word in words[1:-1]])
+            instances[head] = words[-1].lower()
             nets.update(word.lower() for word in words[1:-1])
         elif head[0] in TERMINALS and len(words) > TERMINALS[head[0]]:
             nets.update(word.lower() for word in words[1:1 + TERMINALS[head[0]]])
@@ -114,8 +112,8 @@ def resolve(path, nets, instances, subckts):
     top = instances.get(parts[0])
     if top is None:
         raise RuleError(f"v({path}): the bench has no instance {parts[0]}")
-    cell = top[0]
-    for depth, name in enumerate(parts[1:-1], start=1):
+    cell = top
+    for name in parts[1:-1]:
         subckt = subckts.get(cell)
         if subckt is None:
             raise RuleError(f"v({path}): the netlist defines no subcircuit {cell}")
