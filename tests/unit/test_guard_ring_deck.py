@@ -1,4 +1,7 @@
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -526,3 +529,70 @@ def test_crash_is_no_pass(built, monkeypatch, capsys):
     monkeypatch.setattr(guard_ring, "check_layout", crash)
     assert guard_ring.main([str(built[N_PAIR].gds)]) == 1
     assert "ZeroDivisionError" in capsys.readouterr().out
+
+
+# a marker shrunk to one row: the row it leaves out is judged all the same
+
+SHRUNK_CASE = Path(__file__).resolve().parents[1] / "cases" / "guard_ring" / "shrunk_marker.py"
+
+
+@pytest.fixture(scope="module")
+def shrunk(tmp_path_factory):
+    """The case's GDS files as its script writes them, the lower row moved away and in place."""
+    out = tmp_path_factory.mktemp("shrunk")
+    paths = {}
+    for variant, flags in (("far", []), ("in_place", ["--row-in-place"])):
+        path = out / f"{variant}.gds"
+        subprocess.run([sys.executable, str(SHRUNK_CASE), str(path), *flags], check=True,
+                       capture_output=True, text=True)
+        paths[variant] = path
+    return paths
+
+
+def read_top(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def unmarked_row(cell):
+    """The pair row that the shrunk marker leaves out; dummy rows are narrower."""
+    marker = region(cell, "match_marker")
+    finger_w = cells.CELLS[P_PAIR][1].finger_w
+    _, hole = single(rings(cell))
+    held = region(cell, "diff") & kdb.Region(hole)
+    found = [polygon.bbox() for polygon in held.each_merged()
+             if polygon.bbox().height() == finger_w and kdb.Region(polygon).interacting(marker).is_empty()]
+    return single(found)
+
+
+@pytest.mark.xfail(reason="the deck judges only the diffusion that touches the marker", strict=True)
+@pytest.mark.parametrize("mirror", [None, kdb.Trans.M0])
+def test_row_outside_a_shrunk_marker_past_the_reach_fails(shrunk, tmp_path, capsys, mirror):
+    layout, cell = read_top(shrunk["far"])
+    outer, hole = single(rings(cell))
+    low = bottom_row_y((outer, hole))
+    high = hole.top + (outer.top - hole.top) // 2
+    row = unmarked_row(cell)
+    assert row.bottom <= (low + high) / 2 <= row.top
+    expected = math.hypot((high - low) / 2, (LICON + R["licon.2"]) / 2)
+    assert expected > guard_ring.LIMIT
+    # mirrored, the far row lies above the marker and its boxes come last
+    if mirror is not None:
+        cell.transform(kdb.Trans(mirror, 0, 0))
+        row = row.transformed(kdb.Trans(mirror, 0, 0))
+    path = write(layout, tmp_path, "shrunk_far")
+    group = single(guard_ring.check_file(path))
+    assert not group.passed and "LU.3" in group.problem
+    assert group.farthest == pytest.approx(expected, abs=0.05)
+    assert row.left <= group.point[0] <= row.right and row.bottom <= group.point[1] <= row.top
+    assert guard_ring.main([str(path)]) == 1
+    assert guard_ring.um_point(group.point) in capsys.readouterr().out
+
+
+def test_row_outside_a_shrunk_marker_in_place_passes(built, shrunk):
+    group = single(guard_ring.check_file(shrunk["in_place"]))
+    reference = single(guard_ring.check_file(built[P_PAIR].gds))
+    assert group.passed
+    assert group.farthest == pytest.approx(reference.farthest, abs=0.05)
+    assert guard_ring.main([str(shrunk["in_place"])]) == 0
