@@ -5,28 +5,38 @@ n-tap) in the latch-up rules of the SKY130 periphery rules, as Magic's sky130A
 technology file checks them in its ptap_reach and ntap_reach layers: no point
 of the diffusion may lie further than 15 um from the centre of a tap licon
 that li covers. Every group under the marker layer must lie in the hole of a
-closed tap ring of its own type, and every point of the group's diffusion
+closed tap ring of its own type, and every point of diffusion in that hole
 must lie within 15 um, in a straight line, of the centre of a licon on that
 ring's tap under li. The farthest point is found to 0.01 nm, and 15 um
 exactly passes.
 
-The group's diffusion is every diff shape that overlaps the marker.
-N-diffusion is diff under nsdm outside n-well and needs a p-tap ring (tap
-under psdm outside n-well). P-diffusion is diff under psdm inside n-well and
-needs an n-tap ring (tap under nsdm inside n-well). The ring is one merged tap
-polygon whose hole holds the whole marker and the group's diffusion, so a gap
-of one database unit opens it. The ring's bounding box must hold no n-well
-(p-tap ring) or lie inside one n-well (n-tap ring), so that every straight
-line from a contact to the diffusion stays in the well, as Magic's reach
-does. Magic grows the reach as a square, so a straight line of 15 um is never
-longer than the reach it grants, and a group that passes here also passes
-Magic's check. When several rings hold a group, the ring with the nearest
-farthest point is reported and judges the group.
+The group's diffusion is every diff shape that overlaps the marker, and it
+sets the group's type. N-diffusion is diff under nsdm outside n-well and
+needs a p-tap ring (tap under psdm outside n-well). P-diffusion is diff under
+psdm inside n-well and needs an n-tap ring (tap under nsdm inside n-well).
+The ring is one merged tap polygon whose hole holds the whole marker and the
+group's diffusion, so a gap of one database unit opens it. The ring's
+bounding box must hold no n-well (p-tap ring) or lie inside one n-well (n-tap
+ring), so that every straight line from a contact to the diffusion stays in
+the well, as Magic's reach does. Magic grows the reach as a square, so a
+straight line of 15 um is never longer than the reach it grants, and a group
+that passes here also passes Magic's check.
+
+A ring judges every diffusion in its hole, the dummy rows and any diffusion
+outside the marker included, because a marker drawn short must not hide a
+row from the reach. A p-tap ring judges n-diffusion and an n-tap ring
+p-diffusion. Any other diffusion in the hole fails that ring with the place
+of the first piece it does not judge. When several rings hold a group, a
+ring that judged all of its diffusion ranks before one that left some, and
+that before one whose well or contacts fail. Within each rank the ring with
+the nearest farthest point judges the group and is reported.
 
 A marker over no diffusion but over precision poly resistors (poly under
 urpm) marks a resistor group, which sits on the substrate and so needs a
 closed p-tap ring with no n-well inside it and at least one contact on it.
-The latch-up reach does not apply to poly, so no distance is measured there.
+The latch-up reach does not apply to poly, so no distance is measured for the
+resistors. N-diffusion in the ring's hole is judged by the reach of LU.2, and
+any other diffusion there fails the ring.
 """
 
 import argparse
@@ -63,6 +73,8 @@ class Group:
     farthest: float = None       # nm, from the farthest diffusion point to its nearest contact
     point: tuple = None          # where that point lies, nm
     problem: str = ""
+    unjudged: kdb.Box = None     # first piece of diffusion in the hole that the ring does not judge
+    unjudged_pieces: int = 0
 
     @property
     def passed(self):
@@ -141,6 +153,7 @@ def check_cell(layout, cell):
     resistors = region("poly") & region("urpm")
     n_diff = (diff & nsdm) - nwell
     p_diff = diff & psdm & nwell
+    kinds = {"n": n_diff, "p": p_diff}
     taps = {"p": (tap & psdm) - nwell, "n": tap & nsdm & nwell}
     contacts = licon.inside(li)
 
@@ -153,8 +166,8 @@ def check_cell(layout, cell):
             bodies = resistors.overlapping(group)
             if bodies.is_empty():
                 raise DeckError(f"{place}: the marker lies over no diffusion and no precision resistor")
-            groups.append(judge(cell.name, marker.bbox(), "r", bodies, group + bodies, taps["p"],
-                                taps["n"], nwell, contacts))
+            groups.append(judge(cell.name, marker.bbox(), "r", group + bodies, taps["p"],
+                                taps["n"], nwell, contacts, diff, kinds))
             continue
         n_part, p_part = spread & n_diff, spread & p_diff
         if not (spread - n_part - p_part).is_empty():
@@ -163,12 +176,13 @@ def check_cell(layout, cell):
         if not n_part.is_empty() and not p_part.is_empty():
             raise DeckError(f"{place}: the marker lies over both n- and p-diffusion")
         kind = "n" if p_part.is_empty() else "p"
-        groups.append(judge(cell.name, marker.bbox(), kind, spread, group + spread,
-                            taps["p" if kind == "n" else "n"], taps[kind], nwell, contacts))
+        groups.append(judge(cell.name, marker.bbox(), kind, group + spread,
+                            taps["p" if kind == "n" else "n"], taps[kind], nwell, contacts, diff,
+                            kinds))
     return groups
 
 
-def judge(name, marker, kind, spread, held, own_tap, other_tap, nwell, contacts):
+def judge(name, marker, kind, held, own_tap, other_tap, nwell, contacts, diff, kinds):
     """The group's result against every closed ring of its type that holds it."""
     rings = enclosing(own_tap, held)
     if not rings:
@@ -177,40 +191,65 @@ def judge(name, marker, kind, spread, held, own_tap, other_tap, nwell, contacts)
             problem += ", only a p-tap ring" if kind == "p" else ", only an n-tap ring"
         return Group(name, marker, kind, problem=problem)
 
+    # a resistor group's p-tap ring judges n-diffusion, as that of an n-channel group does
+    judged_kind = "p" if kind == "p" else "n"
+    reach = f"past the {LIMIT / 1000:.0f} um latch-up reach of LU.{2 if judged_kind == 'n' else 3}"
     results = []
-    for tap, outline in rings:
+    for tap, outline, hole in rings:
+        inside = diff & hole
+        judged = inside & kinds[judged_kind]
+        pieces = unjudged(inside - judged, kinds)
+        problems, centres, distance, point = [], [], None, None
+
         well = problem_of_well(kind, outline, nwell)
         if well:
-            results.append(Group(name, marker, kind, outline, problem=well))
-            continue
-        centres = [box_centre(polygon) for polygon in contacts.inside(tap).each()]
-        if not centres:
-            results.append(Group(name, marker, kind, outline, problem="no contact on the ring"))
-            continue
-        if kind == "r":
-            results.append(Group(name, marker, kind, outline, len(centres)))
-            continue
-        distance, point = farthest(boxes_of(spread), centres)
-        problem = ""
-        if distance > LIMIT:
-            problem = f"past the {LIMIT / 1000:.0f} um latch-up reach of LU.{2 if kind == 'n' else 3}"
-        results.append(Group(name, marker, kind, outline, len(centres), distance, point, problem))
+            problems.append(well)
+        else:
+            centres = [box_centre(polygon) for polygon in contacts.inside(tap).each()]
+            if not centres:
+                problems.append("no contact on the ring")
+        if pieces:
+            what, box = pieces[0]
+            text = f"{what} at {um_box(box)} um in the hole is not judged"
+            if len(pieces) > 1:
+                text += f", nor {count(len(pieces) - 1, 'more piece')}"
+            problems.append(text)
+        if centres and not judged.is_empty():
+            distance, point = farthest(boxes_of(judged), centres)
+            if distance > LIMIT:
+                problems.append(reach)
+        results.append(Group(name, marker, kind, outline, len(centres), distance, point,
+                             "; ".join(problems), pieces[0][1] if pieces else None, len(pieces)))
 
-    # a ring with a problem of its well or contacts ranks last, then the nearest farthest point wins
+    # rings that judged all of their diffusion first, then those that left some, then those
+    # whose well or contacts fail; within each the nearest farthest point wins
     def rank(result):
-        unmeasured = result.farthest is None and bool(result.problem)
-        return (unmeasured, result.farthest or 0.0, result.ring.area())
+        unmeasured = result.contacts == 0
+        return (unmeasured, result.unjudged is not None, result.farthest or 0.0, result.ring.area())
     return min(results, key=rank)
 
 
+def unjudged(shapes, kinds):
+    """(kind of diffusion, bounding box) of every piece of shapes, lowest and leftmost first."""
+    pieces = []
+    for polygon in shapes.each_merged():
+        piece = kdb.Region(polygon)
+        what = "diffusion of neither kind"
+        for kind, region in kinds.items():
+            if (piece - region).is_empty():
+                what = f"{kind}-diffusion"
+        pieces.append((what, polygon.bbox()))
+    return sorted(pieces, key=lambda item: (item[1].bottom, item[1].left, item[1].top, item[1].right))
+
+
 def enclosing(tap, held):
-    """(tap polygon, bounding box) of every loop of tap whose hole holds the region held."""
+    """(tap polygon, bounding box, hole) of every loop of tap whose hole holds the region held."""
     found = []
     for polygon in tap.each_merged():
         for index in range(polygon.holes()):
             hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(index))))
             if (held - hole).is_empty():
-                found.append((kdb.Region(polygon), polygon.bbox()))
+                found.append((kdb.Region(polygon), polygon.bbox(), hole))
                 break
     return found
 

@@ -101,9 +101,16 @@ def farthest_by_hand(boxes, centres):
 
 
 def diffusion_boxes(cell):
-    """Diffusion of the matched group; the dummy rows lie outside its marker."""
+    """Every diffusion in the hole of the cell's one ring, dummy rows included."""
+    _, hole = single(rings(cell))
+    inside = region(cell, "diff") & kdb.Region(hole)
+    return [polygon.bbox() for polygon in inside.each_merged()]
+
+
+def marked_row(cell):
+    """The one row of diffusion under the marker."""
     marked = region(cell, "diff").interacting(region(cell, "match_marker"))
-    return [polygon.bbox() for polygon in marked.each_merged()]
+    return single([polygon.bbox() for polygon in marked.each_merged()])
 
 
 # clean cells
@@ -184,7 +191,7 @@ def long_pair():
 
 def spaced_centres(drawn, spacing):
     """Two licon centres on the ring's bottom row, spacing apart about the row's middle."""
-    row = single(diffusion_boxes(drawn.cell))
+    row = marked_row(drawn.cell)
     left = row.left + (row.width() - spacing) // 2
     left -= left % tech.GRID
     y = bottom_row_y(single(rings(drawn.cell)))
@@ -251,7 +258,7 @@ def test_farthest_point_in_any_order(tmp_path, mirror):
     centre = (ring[0].left + 1000, bottom_row_y(ring))
     keep_contacts(drawn.cell, ring, [centre])
     boxes = diffusion_boxes(drawn.cell)
-    assert len(boxes) == 2
+    assert len(boxes) == 4
     expected = farthest_by_hand(boxes, [centre])
     if mirror is not None:
         drawn.cell.transform(kdb.Trans(mirror, 0, 0))
@@ -531,7 +538,7 @@ def test_crash_is_no_pass(built, monkeypatch, capsys):
     assert "ZeroDivisionError" in capsys.readouterr().out
 
 
-# a marker shrunk to one row: the row it leaves out is judged all the same
+# a marker shrunk to one row
 
 SHRUNK_CASE = Path(__file__).resolve().parents[1] / "cases" / "guard_ring" / "shrunk_marker.py"
 
@@ -559,14 +566,11 @@ def unmarked_row(cell):
     """The pair row that the shrunk marker leaves out; dummy rows are narrower."""
     marker = region(cell, "match_marker")
     finger_w = cells.CELLS[P_PAIR][1].finger_w
-    _, hole = single(rings(cell))
-    held = region(cell, "diff") & kdb.Region(hole)
-    found = [polygon.bbox() for polygon in held.each_merged()
-             if polygon.bbox().height() == finger_w and kdb.Region(polygon).interacting(marker).is_empty()]
+    found = [box for box in diffusion_boxes(cell)
+             if box.height() == finger_w and kdb.Region(box).interacting(marker).is_empty()]
     return single(found)
 
 
-@pytest.mark.xfail(reason="the deck judges only the diffusion that touches the marker", strict=True)
 @pytest.mark.parametrize("mirror", [None, kdb.Trans.M0])
 def test_row_outside_a_shrunk_marker_past_the_reach_fails(shrunk, tmp_path, capsys, mirror):
     layout, cell = read_top(shrunk["far"])
@@ -596,3 +600,4 @@ def test_row_outside_a_shrunk_marker_in_place_passes(built, shrunk):
     assert group.passed
     assert group.farthest == pytest.approx(reference.farthest, abs=0.05)
     assert guard_ring.main([str(shrunk["in_place"])]) == 0
+
