@@ -601,3 +601,128 @@ def test_row_outside_a_shrunk_marker_in_place_passes(built, shrunk):
     assert group.farthest == pytest.approx(reference.farthest, abs=0.05)
     assert guard_ring.main([str(shrunk["in_place"])]) == 0
 
+
+# diffusion in the hole that the ring does not judge
+
+def add_piece(cell, box, implant, well=None):
+    """A piece of diffusion under implant; well is 'island' for an n-well of its own, 'cut' for a
+    hole cut in the n-well around it."""
+    grown = box.enlarged(R["nsd.5a"], R["nsd.5a"])
+    cell.shapes(index(cell.layout(), "diff")).insert(box)
+    other = "psdm" if implant == "nsdm" else "nsdm"
+    replace(cell, other, region(cell, other) - kdb.Region(grown))
+    cell.shapes(index(cell.layout(), implant)).insert(grown)
+    moat = kdb.Region(box.enlarged(R["difftap.11"], R["difftap.11"]))
+    if well == "island":
+        cell.shapes(index(cell.layout(), "nwell")).insert(moat.bbox())
+    elif well == "cut":
+        replace(cell, "nwell", region(cell, "nwell") - moat)
+
+
+STRAYS = {
+    # cell, piece (nm), implant, well, what the deck calls it, and the well's own failure
+    "p-diffusion in a p-tap ring": (N_PAIR, kdb.Box(15700, 2500, 16000, 2800), "psdm", "island",
+                                    "p-diffusion", "n-well inside the p-tap ring"),
+    "psdm diffusion in a p-tap ring": (N_PAIR, kdb.Box(15700, 2500, 16000, 2800), "psdm", None,
+                                       "diffusion of neither kind", None),
+    "n-diffusion in an n-tap ring": (P_PAIR, kdb.Box(16000, 3000, 16300, 3300), "nsdm", "cut",
+                                     "n-diffusion", "does not lie inside one n-well"),
+    "nsdm diffusion in an n-tap ring": (P_PAIR, kdb.Box(16000, 3000, 16300, 3300), "nsdm", None,
+                                        "diffusion of neither kind", None),
+    "p-diffusion in a resistor ring": (DIVIDER, kdb.Box(6300, 13000, 6500, 13200), "psdm", "island",
+                                       "p-diffusion", "n-well inside the p-tap ring"),
+    "psdm diffusion in a resistor ring": (DIVIDER, kdb.Box(6300, 13000, 6500, 13200), "psdm", None,
+                                          "diffusion of neither kind", None),
+}
+
+
+@pytest.mark.parametrize("case", list(STRAYS))
+def test_diffusion_the_ring_does_not_judge_fails_with_its_place(tmp_path, capsys, case):
+    name, piece, implant, well, what, well_problem = STRAYS[case]
+    drawn = drawn_cell(name)
+    add_piece(drawn.cell, piece, implant, well)
+    path = write(drawn.layout, tmp_path, "stray")
+    group = single(guard_ring.check_file(path))
+    assert not group.passed
+    assert group.unjudged == piece and group.unjudged_pieces == 1
+    place = f"{what} at {guard_ring.um_box(piece)} um in the hole is not judged"
+    assert place in group.problem
+    if well_problem:
+        assert well_problem in group.problem
+    elif group.kind == "r":
+        assert group.farthest is None
+    else:
+        # the ring still measures the diffusion that it judges
+        assert group.farthest is not None and group.farthest < guard_ring.LIMIT
+    assert guard_ring.main([str(path)]) == 1
+    assert place in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("inside", [1, 0])
+def test_piece_one_dbu_inside_the_hole_fails(inside):
+    drawn = drawn_cell(N_PAIR)
+    outer, hole = single(rings(drawn.cell))
+    # the piece crosses the ring's left side and reaches inside database units into the hole
+    piece = kdb.Box(outer.left - 400, 2500, hole.left + inside, 2800)
+    add_piece(drawn.cell, piece, "psdm")
+    group = single(guard_ring.check_layout(drawn.layout))
+    if inside:
+        assert not group.passed and "not judged" in group.problem
+        assert group.unjudged == kdb.Box(hole.left, 2500, hole.left + inside, 2800)
+    else:
+        assert group.passed and group.unjudged is None
+
+
+@pytest.mark.parametrize("lower_first", [True, False])
+def test_first_of_two_pieces_is_named_in_both_orders(lower_first):
+    drawn = drawn_cell(N_PAIR)
+    pieces = [kdb.Box(15700, 1000, 16000, 1300), kdb.Box(15700, 2500, 16000, 2800)]
+    for piece in pieces if lower_first else reversed(pieces):
+        add_piece(drawn.cell, piece, "psdm")
+    group = single(guard_ring.check_layout(drawn.layout))
+    assert not group.passed and "nor 1 more piece" in group.problem
+    assert group.unjudged == pieces[0] and group.unjudged_pieces == 2
+
+
+@pytest.mark.parametrize("stray", [False, True])
+def test_ring_that_judges_all_ranks_before_a_nearer_one_that_does_not(stray):
+    drawn = drawn_cell(N_PAIR)
+    ring_generator.ring(drawn.cell, "p", single(rings(drawn.cell))[0].enlarged(500, 500))
+    inner_ring, outer_ring = rings(drawn.cell)
+    # the inner ring keeps one contact, so its farthest point lies further than the outer ring's
+    middle = (inner_ring[0].left + inner_ring[0].right) // 2
+    middle -= middle % tech.GRID
+    keep_contacts(drawn.cell, inner_ring, [(middle, bottom_row_y(inner_ring))])
+    if stray:
+        gap = inner_ring[0].right + 150
+        add_piece(drawn.cell, kdb.Box(gap, 2500, gap + 200, 2700), "psdm")
+    group = single(guard_ring.check_layout(drawn.layout))
+    assert group.passed
+    assert group.ring == (inner_ring if stray else outer_ring)[0]
+    assert (group.farthest > 8000) == stray
+
+
+# a resistor group's ring judges n-diffusion in its hole by the reach
+
+@pytest.mark.parametrize("contacts", ["all", "one"])
+def test_n_diffusion_in_a_resistor_ring_is_judged_by_the_reach(tmp_path, contacts):
+    drawn = drawn_cell(DIVIDER)
+    ring = single(rings(drawn.cell))
+    piece = kdb.Box(6300, 14700, 6500, 14900)
+    add_piece(drawn.cell, piece, "nsdm")
+    if contacts == "one":
+        centre = (ring[0].left + 1000, bottom_row_y(ring))
+        keep_contacts(drawn.cell, ring, [centre])
+        expected = farthest_by_hand([piece], [centre])
+        assert expected > guard_ring.LIMIT
+    path = write(drawn.layout, tmp_path, "resistor_n_diffusion")
+    group = single(guard_ring.check_file(path))
+    assert group.kind == "r" and group.unjudged is None
+    assert piece.left <= group.point[0] <= piece.right and piece.bottom <= group.point[1] <= piece.top
+    if contacts == "one":
+        assert group.farthest == pytest.approx(expected, abs=0.05)
+        assert not group.passed and "LU.2" in group.problem
+        assert guard_ring.main([str(path)]) == 1
+    else:
+        assert group.passed and group.farthest < guard_ring.LIMIT
+        assert guard_ring.main([str(path)]) == 0
