@@ -7,8 +7,9 @@ of the diffusion may lie further than 15 um from the centre of a tap licon
 that li covers. Every group under the marker layer must lie in the hole of a
 closed tap ring of its own type, and every point of diffusion in that hole
 must lie within 15 um, in a straight line, of the centre of a licon on that
-ring's tap under li. The farthest point is found to 0.01 nm, and 15 um
-exactly passes.
+ring's tap under li. The farthest point is found to 1 nm, the figure's
+printed step, and to 0.01 nm while 15 um lies between the best point found
+and the bound of what is left, so 15 um exactly passes.
 
 The group's diffusion is every diff shape that overlaps the marker, and it
 sets the group's type. N-diffusion is diff under nsdm outside n-well and
@@ -52,7 +53,8 @@ import klayout.db as kdb
 from .. import tech
 
 LIMIT = 15000            # nm, LU.2 and LU.3
-TOLERANCE = 0.01         # nm, to which the farthest distance is found
+TOLERANCE = 1.0          # nm, to which the farthest distance is found
+DECIDING = 0.01          # nm, the same while the limit is in question
 MAX_STEPS = 2_000_000    # boxes visited for one ring before the deck gives up
 
 # KLayout reads other formats too, so a file must open like GDSII
@@ -280,12 +282,16 @@ def boxes_of(shapes):
     return boxes
 
 
-def farthest(boxes, centres, tolerance=TOLERANCE):
+def farthest(boxes, centres, tolerance=TOLERANCE, deciding=DECIDING, limit=LIMIT):
     """Greatest distance from a point of the boxes to its nearest centre, and that point.
 
     Branch and bound: the least, over the centres, of the distance to a box's
     farthest corner bounds every point of the box, and a box whose bound is
-    within the tolerance of the best point found is not split further.
+    within the tolerance of the best point found is not split further. While
+    the limit lies between the best point and the greatest bound left, the
+    boxes are split down to the finer tolerance of deciding, because a long
+    row holds thousands of equal maxima and resolving each to 0.01 nm costs
+    millions of steps.
     """
     best = [-1.0, None]
     heap = []
@@ -303,8 +309,14 @@ def farthest(boxes, centres, tolerance=TOLERANCE):
 
     for box in boxes:
         visit(box, centres)
+    def unsettled():
+        top = -heap[0][0]
+        if top > best[0] + tolerance:
+            return True
+        return best[0] <= limit < top and top > best[0] + deciding
+
     steps = 0
-    while heap and -heap[0][0] > best[0] + tolerance:
+    while heap and unsettled():
         steps += 1
         if steps > MAX_STEPS:
             raise DeckError(f"the farthest diffusion point is not found within {MAX_STEPS} steps")

@@ -55,6 +55,11 @@ def rings(cell):
     return sorted(found, key=lambda pair: pair[0].area())
 
 
+def assert_found(figure, expected):
+    """The deck's figure is a distance that some point attains, within its tolerance of the greatest."""
+    assert expected - guard_ring.TOLERANCE - 0.05 <= figure <= expected + 0.05
+
+
 def single(groups):
     assert len(groups) == 1
     return groups[0]
@@ -145,7 +150,7 @@ def test_reference_pair_farthest_point_by_hand():
     high = hole.top + (outer.top - hole.top) // 2
     half_pitch = (LICON + R["licon.2"]) / 2
     group = single(guard_ring.check_layout(drawn.layout))
-    assert group.farthest == pytest.approx(math.hypot((high - low) / 2, half_pitch), abs=0.05)
+    assert_found(group.farthest, math.hypot((high - low) / 2, half_pitch))
 
 
 # gaps in the ring
@@ -220,7 +225,7 @@ def test_contact_spacing_just_past_the_reach_fails(tmp_path):
     assert guard_ring.LIMIT < expected <= guard_ring.LIMIT + 5
     path = write(drawn.layout, tmp_path, "past")
     group = single(guard_ring.check_file(path))
-    assert group.farthest == pytest.approx(expected, abs=0.05)
+    assert_found(group.farthest, expected)
     assert not group.passed and "LU.2" in group.problem
     assert guard_ring.main([str(path)]) == 1
 
@@ -230,7 +235,7 @@ def test_contact_spacing_just_inside_the_reach_passes(tmp_path):
     assert guard_ring.LIMIT - 5 <= expected <= guard_ring.LIMIT
     path = write(drawn.layout, tmp_path, "inside")
     group = single(guard_ring.check_file(path))
-    assert group.farthest == pytest.approx(expected, abs=0.05)
+    assert_found(group.farthest, expected)
     assert group.passed
     assert guard_ring.main([str(path)]) == 0
 
@@ -265,7 +270,7 @@ def test_farthest_point_in_any_order(tmp_path, mirror):
     path = write(drawn.layout, tmp_path, "one_contact")
     group = single(guard_ring.check_file(path))
     assert expected > guard_ring.LIMIT
-    assert group.farthest == pytest.approx(expected, abs=0.05)
+    assert_found(group.farthest, expected)
     assert not group.passed
 
 
@@ -588,7 +593,7 @@ def test_row_outside_a_shrunk_marker_past_the_reach_fails(shrunk, tmp_path, caps
     path = write(layout, tmp_path, "shrunk_far")
     group = single(guard_ring.check_file(path))
     assert not group.passed and "LU.3" in group.problem
-    assert group.farthest == pytest.approx(expected, abs=0.05)
+    assert_found(group.farthest, expected)
     assert row.left <= group.point[0] <= row.right and row.bottom <= group.point[1] <= row.top
     assert guard_ring.main([str(path)]) == 1
     assert guard_ring.um_point(group.point) in capsys.readouterr().out
@@ -598,7 +603,7 @@ def test_row_outside_a_shrunk_marker_in_place_passes(built, shrunk):
     group = single(guard_ring.check_file(shrunk["in_place"]))
     reference = single(guard_ring.check_file(built[P_PAIR].gds))
     assert group.passed
-    assert group.farthest == pytest.approx(reference.farthest, abs=0.05)
+    assert_found(group.farthest, reference.farthest)
     assert guard_ring.main([str(shrunk["in_place"])]) == 0
 
 
@@ -720,9 +725,35 @@ def test_n_diffusion_in_a_resistor_ring_is_judged_by_the_reach(tmp_path, contact
     assert group.kind == "r" and group.unjudged is None
     assert piece.left <= group.point[0] <= piece.right and piece.bottom <= group.point[1] <= piece.top
     if contacts == "one":
-        assert group.farthest == pytest.approx(expected, abs=0.05)
+        assert_found(group.farthest, expected)
         assert not group.passed and "LU.2" in group.problem
         assert guard_ring.main([str(path)]) == 1
     else:
         assert group.passed and group.farthest < guard_ring.LIMIT
         assert guard_ring.main([str(path)]) == 0
+
+
+# the figure is found to 1 nm, the verdict to 0.01 nm
+
+def three_centres(radius):
+    """Three centres on a circle about a point off every split of the box, and a box about it."""
+    x, y = 10000.3, 10000.7
+    centres = [(x + radius * math.cos(math.radians(angle)), y + radius * math.sin(math.radians(angle)))
+               for angle in (90, 210, 330)]
+    return [(x - 100, y - 61, x + 37, y + 100)], centres
+
+
+@pytest.mark.parametrize("offset", [0.5, -0.5, 0.02, -0.02])
+def test_limit_inside_the_figure_tolerance_is_decided(offset):
+    radius = guard_ring.LIMIT + offset
+    boxes, centres = three_centres(radius)
+    distance, point = guard_ring.farthest(boxes, centres)
+    assert (distance > guard_ring.LIMIT) == (offset > 0)
+    assert radius - guard_ring.TOLERANCE <= distance <= radius + 1e-6
+
+
+def test_figure_away_from_the_limit_is_found_to_its_tolerance():
+    radius = guard_ring.LIMIT - 400.0
+    boxes, centres = three_centres(radius)
+    distance, _ = guard_ring.farthest(boxes, centres)
+    assert radius - guard_ring.TOLERANCE <= distance <= radius + 1e-6
