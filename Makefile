@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 BUILD := build
 CONFIGS := prims ldo
 
-.PHONY: all venv build unit rings pending test clean
+.PHONY: all venv build unit rings pending test greatest clean
 
 all: build
 
@@ -28,6 +28,17 @@ MATCHED = $(shell $(PY) -c 'from cayldo import cells; print(*cells.MATCHED)')
 
 rings: build
 	$(PY) -m cayldo.checks.guard_ring $(MATCHED:%=$(BUILD)/gds/%.gds)
+
+# the greatest size of every generator, signed off outside CI
+GREATEST = $(shell $(PY) -c 'from cayldo import cells; print(*cells.GREATEST)')
+GREATEST_MATCHED = $(shell $(PY) -c 'from cayldo import cells; print(*cells.GREATEST_MATCHED)')
+
+greatest: venv
+	$(PY) -m cayldo.cells $(BUILD) $(GREATEST)
+	@status=0; \
+	signoff run signoff/greatest.toml --only drc,lvs,pex || status=1; \
+	$(PY) -m cayldo.checks.guard_ring $(GREATEST_MATCHED:%=$(BUILD)/gds/%.gds) || status=1; \
+	exit $$status
 
 # the deck and every configuration run even when one fails; the pending list
 # follows, and the target fails at the end if any of them failed

@@ -60,6 +60,53 @@ CELLS = {
 }
 
 
+# The greatest size that each generator accepts, with every bound of its range
+# at once. They are signed off outside CI (signoff/greatest.toml).
+GREATEST = {
+    "greatest_pass_array_lvt": (pass_array, pass_array.Params(
+        name="greatest_pass_array_lvt", device="pfet_01v8_lvt", l=1000, finger_w=20000,
+        fingers=12, segments=12, load_ma=20.0)),
+    "greatest_pass_array": (pass_array, pass_array.Params(
+        name="greatest_pass_array", device="pfet_01v8", l=1000, finger_w=20000, fingers=12,
+        segments=12, load_ma=20.0)),
+    "greatest_pair_n": (diff_pair, diff_pair.Params(
+        name="greatest_pair_n", device="nfet_01v8", w=320000, l=4000, fingers=32,
+        pattern="abba_baab", dummies=4)),
+    "greatest_pair_p": (diff_pair, diff_pair.Params(
+        name="greatest_pair_p", device="pfet_01v8", w=320000, l=4000, fingers=32,
+        pattern="abba_baab", dummies=4)),
+    "greatest_pair_nvt": (diff_pair, diff_pair.Params(
+        name="greatest_pair_nvt", device="nfet_03v3_nvt", w=320000, l=905, fingers=32,
+        pattern="abba_baab", dummies=4)),
+    "greatest_mirror_n": (cascode_mirror, cascode_mirror.Params(
+        name="greatest_mirror_n", device="nfet_01v8_lvt", mirror_w=16000, mirror_l=8000,
+        cascode_w=16000, cascode_l=8000, ratios=(48,) + (2,) * 8, dummies=4)),
+    "greatest_mirror_p": (cascode_mirror, cascode_mirror.Params(
+        name="greatest_mirror_p", device="pfet_01v8_lvt", mirror_w=16000, mirror_l=8000,
+        cascode_w=16000, cascode_l=8000, ratios=(48,) + (2,) * 8, dummies=4)),
+    "greatest_ring_p": (guard_ring, guard_ring.Params(
+        name="greatest_ring_p", kind="p", width=2000, clearance=5000, device="nfet_01v8",
+        finger_w=10000, l=4000, fingers=16)),
+    "greatest_ring_n": (guard_ring, guard_ring.Params(
+        name="greatest_ring_n", kind="n", width=2000, clearance=5000, device="pfet_01v8",
+        finger_w=10000, l=4000, fingers=16)),
+    "greatest_dummies_n": (dummy_row, dummy_row.Params(
+        name="greatest_dummies_n", device="nfet_01v8", finger_w=10000, l=4000, fingers=16,
+        dummy_w=4000, gap=2000)),
+    "greatest_dummies_p": (dummy_row, dummy_row.Params(
+        name="greatest_dummies_p", device="pfet_01v8", finger_w=10000, l=4000, fingers=16,
+        dummy_w=4000, gap=2000)),
+    "greatest_mim": (mim_array, mim_array.Params(
+        name="greatest_mim", w=30000, l=30000, rows=8, columns=8,
+        assignment=("12211221", "21122112") * 4, dummy_ring=2)),
+    "greatest_divider": (divider, divider.Params(
+        name="greatest_divider", w=5730, unit_l=100000, upper=32, lower=32, dummies=4)),
+}
+
+# greatest cells that hold a matched group, which `make greatest` gives the deck
+GREATEST_MATCHED = ("greatest_pair_n", "greatest_pair_p", "greatest_pair_nvt", "greatest_mirror_n",
+                    "greatest_mirror_p", "greatest_divider")
+
 # blocks drawn so far as schematics only; signoff/ldo.toml runs the benches on them
 BLOCKS = {
     "ldo": (follower, follower.Params(name="ldo")),
@@ -100,14 +147,15 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     args = parser.parse_args(argv)
     names = args.cells or list(CELLS) + list(BLOCKS)
-    unknown = [name for name in names if name not in CELLS and name not in BLOCKS]
+    known = {**CELLS, **GREATEST}
+    unknown = [name for name in names if name not in known and name not in BLOCKS]
     if unknown:
         parser.error(f"unknown cells: {' '.join(unknown)}")
     for name in names:
         if name in BLOCKS:
             print(write_schematic(*BLOCKS[name], args.out))
             continue
-        generator, params = CELLS[name]
+        generator, params = known[name]
         for path in write(generator, params, args.out):
             print(path)
     return 0

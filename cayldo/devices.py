@@ -54,6 +54,18 @@ def check_finger(device, finger_w, l):
         raise ValueError("finger width and L must lie on the 5 nm grid")
 
 
+def check_greatest(what, value, greatest, unit="nm"):
+    """Refuse a size past the greatest of its generator's range, where no cell has been signed off."""
+    if value <= greatest:
+        return
+    if unit == "nm":
+        text = f"{value / 1000:.3f} um is over {greatest / 1000:.3f} um"
+    else:
+        text = f"{value}{unit} is over {greatest}{unit}"
+    raise ValueError(f"{what} {text}, the greatest of the generator's range, past which no "
+                     "cell has been signed off")
+
+
 def mos_row(cell, device, finger_w, l, fingers, x0, y0, sd, metal_w, ext_bottom, ext_top):
     """Draw one row of fingers sharing diffusion.
 

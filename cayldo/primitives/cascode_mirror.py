@@ -19,6 +19,8 @@ from . import dummy_row, guard_ring
 R = tech.RULES
 LETTERS = "ABCDEFGHI"     # A is the input branch, B is OUT1 and so on
 UNIT_FINGERS = 2
+# greatest of the range, nm and units
+GREATEST = {"unit_w": 16000, "l": 8000, "branch_units": 48, "units": 64, "dummies": 4}
 
 # floorplan, nm
 SD = 500                  # source and drain region at the longer gate
@@ -66,6 +68,10 @@ class Params:
                 raise ValueError(f"ratios {self.ratios} must be whole unit counts of at least 1")
         if self.dummies < 1:
             raise ValueError(f"dummies at each row end must be at least 1, not {self.dummies}")
+        devices.check_greatest("units of one branch", max(self.ratios), GREATEST["branch_units"],
+                               unit="")
+        devices.check_greatest("units of all branches", sum(self.ratios), GREATEST["units"], unit="")
+        devices.check_greatest("dummies at each row end", self.dummies, GREATEST["dummies"], unit="")
         self.order()
         sizes = [("mirror", self.mirror_w, self.mirror_l)]
         if self.cascode:
@@ -82,6 +88,8 @@ class Params:
                     f"finger width on the {tech.GRID} nm grid")
             try:
                 devices.check_finger(dev, w // UNIT_FINGERS, l)
+                devices.check_greatest("L", l, GREATEST["l"])
+                devices.check_greatest("unit width", w, GREATEST["unit_w"])
             except ValueError as error:
                 raise ValueError(f"{row} device: {error}") from None
         if self.cascode and (self.cascode_l - self.mirror_l) % (2 * tech.GRID):

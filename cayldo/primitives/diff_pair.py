@@ -15,6 +15,8 @@ from . import dummy_row, guard_ring
 R = tech.RULES
 
 PATTERNS = {"abba": 1, "abba_baab": 2}     # rows of each pattern
+# greatest of the range, nm
+GREATEST = {"l": 4000, "finger_w": 10000, "fingers": 32, "dummies": 4}
 
 
 @dataclass(frozen=True)
@@ -54,6 +56,10 @@ class Params:
                 f"w {self.w} nm over {self.fingers} fingers does not give a finger width "
                 f"on the {tech.GRID} nm grid")
         devices.check_finger(dev, self.finger_w, self.l)
+        devices.check_greatest("L", self.l, GREATEST["l"])
+        devices.check_greatest("finger width", self.finger_w, GREATEST["finger_w"])
+        devices.check_greatest("fingers per side", self.fingers, GREATEST["fingers"], unit="")
+        devices.check_greatest("dummies at each row end", self.dummies, GREATEST["dummies"], unit="")
         return dev
 
     @property

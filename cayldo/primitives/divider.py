@@ -25,6 +25,10 @@ TRACK_GAP = 300           # head pad to the first track
 PORTS = ("TOP", "MID", "BOT")
 
 
+# greatest of the range, nm and units
+GREATEST = {"unit_l": 100000, "arm_units": 32, "dummies": 4}
+
+
 @dataclass(frozen=True)
 class Params:
     name: str = "divider"
@@ -45,6 +49,10 @@ class Params:
                 "them reads the same from both ends and the arms cannot share a centroid")
         if self.dummies < 1:
             raise ValueError(f"dummies at each end of the row must be at least 1, not {self.dummies}")
+        devices.check_greatest("unit length", self.unit_l, GREATEST["unit_l"])
+        for arm, count in (("upper", self.upper), ("lower", self.lower)):
+            devices.check_greatest(f"units of the {arm} arm", count, GREATEST["arm_units"], unit="")
+        devices.check_greatest("dummies at each end", self.dummies, GREATEST["dummies"], unit="")
 
     @property
     def units(self):

@@ -89,6 +89,10 @@ def tie(cell, dummy, ring_inner):
         draw.box(cell, "li", rail.left, rail.top - 10, rail.right, ring_inner.top)
 
 
+# greatest of the range, nm
+GREATEST = {"l": 4000, "finger_w": 10000, "dummy_w": 4000, "fingers": 16, "gap": 2000}
+
+
 @dataclass(frozen=True)
 class Params:
     """Dummy rows above and below one wired device, inside a ring."""
@@ -113,6 +117,11 @@ class Params:
         if self.gap < guard_ring.CLEARANCE:
             raise ValueError(f"gap {self.gap} nm between the device and its dummy rows is under "
                              f"{guard_ring.CLEARANCE} nm, the li, metal and tap clearance")
+        devices.check_greatest("L", self.l, GREATEST["l"])
+        devices.check_greatest("finger width", self.finger_w, GREATEST["finger_w"])
+        devices.check_greatest("dummy finger width", self.dummy_w, GREATEST["dummy_w"])
+        devices.check_greatest("fingers", self.fingers, GREATEST["fingers"], unit="")
+        devices.check_greatest("gap", self.gap, GREATEST["gap"])
         return dev
 
 

@@ -108,6 +108,10 @@ def around(cell, kind, clearance=CLEARANCE, width=RING_WIDTH):
     return ring(cell, kind, inner, width)
 
 
+# greatest of the range, nm
+GREATEST = {"width": 2000, "clearance": 5000, "l": 4000, "finger_w": 10000, "fingers": 16}
+
+
 @dataclass(frozen=True)
 class Params:
     """A ring around one wired device, which gives LVS a body to tie."""
@@ -142,6 +146,11 @@ class Params:
             raise ValueError(f"the wired device needs an even number of fingers, at least 2, "
                              f"not {self.fingers}")
         devices.check_finger(dev, self.finger_w, self.l)
+        devices.check_greatest("ring width", self.width, GREATEST["width"])
+        devices.check_greatest("ring clearance", self.clearance, GREATEST["clearance"])
+        devices.check_greatest("L", self.l, GREATEST["l"])
+        devices.check_greatest("finger width", self.finger_w, GREATEST["finger_w"])
+        devices.check_greatest("fingers", self.fingers, GREATEST["fingers"], unit="")
         return dev
 
 

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 import hdl21 as h
 import klayout.db as kdb
 
-from .. import draw, schematic, tech
+from .. import devices, draw, schematic, tech
 
 R = tech.RULES
 
@@ -20,6 +20,8 @@ MIN_W = 2500              # four risers of 0.4 um side by side over the unit
 MIN_L = 2000              # the kit's device generator starts at 2 um
 MAX_SIDE = 30000          # and ends at 30 um
 MAX_CAPACITORS = 9
+# greatest of the range, units
+GREATEST = {"rows": 8, "columns": 8, "dummy_ring": 2}
 
 # floorplan, nm
 WIRE = 400                # risers, tabs, lanes and their via pads
@@ -65,6 +67,8 @@ class Params:
             raise ValueError(f"rows and columns must be at least 1, not {self.rows} and {self.columns}")
         if self.dummy_ring < 1:
             raise ValueError(f"dummy_ring must be at least 1, not {self.dummy_ring}")
+        for what in ("rows", "columns", "dummy_ring"):
+            devices.check_greatest(what, getattr(self, what), GREATEST[what], unit="")
         if not isinstance(self.assignment, tuple) or len(self.assignment) != self.rows:
             raise ValueError(
                 f"assignment must be a tuple of {self.rows} row strings, not {self.assignment!r}")

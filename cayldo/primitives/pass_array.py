@@ -16,6 +16,8 @@ from . import guard_ring
 
 R = tech.RULES
 MIN_FINGER_W = 5000
+# greatest of the range, nm and mA
+GREATEST = {"l": 1000, "finger_w": 20000, "fingers": 12, "segments": 12, "load_ma": 20.0}
 
 # floorplan, nm
 SD = 620                 # source and drain region, two contact columns
@@ -73,6 +75,8 @@ class Params:
                 f"finger width {self.finger_w / 1000:.3f} um is under 5 um; narrow "
                 "pfet_01v8_lvt fingers leak about twice as much for the same width")
         devices.check_finger(dev, self.finger_w, self.l)
+        devices.check_greatest("L", self.l, GREATEST["l"])
+        devices.check_greatest("finger width", self.finger_w, GREATEST["finger_w"])
         if self.fingers < 2 or self.fingers % 2:
             raise ValueError(
                 f"fingers per segment must be even and at least 2, not {self.fingers}, "
@@ -81,6 +85,9 @@ class Params:
             raise ValueError(f"segments must be at least 1, not {self.segments}")
         if not self.load_ma > 0:
             raise ValueError(f"load current must be positive, not {self.load_ma} mA")
+        devices.check_greatest("fingers per segment", self.fingers, GREATEST["fingers"], unit="")
+        devices.check_greatest("segments", self.segments, GREATEST["segments"], unit="")
+        devices.check_greatest("load current", self.load_ma, GREATEST["load_ma"], unit=" mA")
         carried = strip_limit(self.l)
         if self.region_ma > carried:
             least = math.ceil(2 * self.load_ma / carried)

@@ -144,10 +144,9 @@ INSIDE = [
     (diff_pair, PAIR, {"fingers": 8, "w": 8 * 2000, "pattern": "abba_baab"}),
     (diff_pair, PAIR, {"dummies": 1}),
     (diff_pair, PAIR, {"device": "pfet_01v8"}),
-    (diff_pair, PAIR, {"l": 20200}),
     (diff_pair, PAIR, {"device": "nfet_03v3_nvt", "l": 500}),
     (diff_pair, PAIR, {"device": "nfet_03v3_nvt", "l": 905}),
-    (diff_pair, PAIR, {"device": "nfet_03v3_nvt", "w": 4 * 101000, "l": 905}),
+    (diff_pair, PAIR, {"device": "nfet_03v3_nvt", "w": 4 * 10000, "l": 905}),
     (guard_ring, RING, {"width": NARROW}),
     (guard_ring, RING, {"clearance": CLEAR}),
     (guard_ring, RING, {"kind": "n", "device": "pfet_01v8"}),
@@ -170,7 +169,6 @@ INSIDE += [
     (mim_array, MIM, {"assignment": ("1212", "2121")}),
     (mim_array, MIM, {"rows": 3, "columns": 3, "assignment": ("313", "121", "313")}),
     (cascode_mirror, MIRROR, {"mirror_l": 150, "cascode_l": 150}),
-    (cascode_mirror, MIRROR, {"mirror_l": 20200, "cascode_l": 20200}),
     (cascode_mirror, MIRROR, {"mirror_w": 2 * 420, "cascode_w": 2 * 420}),
     (cascode_mirror, MIRROR, {"mirror_w": 2010}),
     (cascode_mirror, MIRROR, {"cascode_l": 2010}),
@@ -215,3 +213,134 @@ def test_inside_limit_draws(generator, base, changes, tmp_path):
     gds, spice = cells.write(generator, params, tmp_path)
     for path in (gds, spice):
         assert (tmp_path / path).stat().st_size > 0
+
+
+# just past and at the greatest of each generator's range
+WIDE_PASS = replace(PASS, fingers=12, segments=6)
+GREATEST_PAST = [
+    (pass_array, PASS, {"l": 1005}, r"\bL 1\.005 um is over 1\.000 um, the greatest"),
+    (pass_array, PASS, {"finger_w": 20005}, "finger width 20.005 um is over 20.000 um"),
+    (pass_array, PASS, {"fingers": 14}, "fingers per segment 14 is over 12"),
+    (pass_array, PASS, {"segments": 13}, "segments 13 is over 12"),
+    (pass_array, WIDE_PASS, {"load_ma": 20.01}, "load current 20.01 mA is over 20.0 mA"),
+    (diff_pair, PAIR, {"l": 4005}, r"\bL 4\.005 um is over 4\.000 um"),
+    (diff_pair, PAIR, {"w": 4 * 10005}, "finger width 10.005 um is over 10.000 um"),
+    (diff_pair, PAIR, {"fingers": 36, "w": 36 * 2000}, "fingers per side 36 is over 32"),
+    (diff_pair, PAIR, {"fingers": 40, "w": 40 * 2000, "pattern": "abba_baab"}, "over 32"),
+    (diff_pair, PAIR, {"dummies": 5}, "dummies at each row end 5 is over 4"),
+    (cascode_mirror, MIRROR, {"mirror_w": 16010}, "mirror device: unit width 16.010 um is over 16.000"),
+    (cascode_mirror, MIRROR, {"cascode_w": 16010}, "cascode device: unit width 16.010 um"),
+    (cascode_mirror, MIRROR, {"mirror_l": 8010, "cascode_l": 8010}, r"mirror device: L 8\.010 um"),
+    (cascode_mirror, MIRROR, {"mirror_l": 8000, "cascode_l": 8010}, r"cascode device: L 8\.010 um"),
+    (cascode_mirror, MIRROR, {"ratios": (1, 49)}, "units of one branch 49 is over 48"),
+    (cascode_mirror, MIRROR, {"ratios": (49, 1)}, "units of one branch 49 is over 48"),
+    (cascode_mirror, MIRROR, {"ratios": (1, 48, 16)}, "units of all branches 65 is over 64"),
+    (cascode_mirror, MIRROR, {"dummies": 5}, "dummies at each row end 5 is over 4"),
+    (divider, DIVIDER, {"unit_l": 100005}, "unit length 100.005 um is over 100.000 um"),
+    (divider, DIVIDER, {"upper": 33}, "units of the upper arm 33 is over 32"),
+    (divider, DIVIDER, {"lower": 33}, "units of the lower arm 33 is over 32"),
+    (divider, DIVIDER, {"dummies": 5}, "dummies at each end 5 is over 4"),
+    (guard_ring, RING, {"width": 2005}, "ring width 2.005 um is over 2.000 um"),
+    (guard_ring, RING, {"clearance": 5005}, "ring clearance 5.005 um is over 5.000 um"),
+    (guard_ring, RING, {"l": 4005}, r"\bL 4\.005 um"),
+    (guard_ring, RING, {"finger_w": 10005}, "finger width 10.005 um"),
+    (guard_ring, RING, {"fingers": 18}, "fingers 18 is over 16"),
+    (dummy_row, DUMMIES, {"finger_w": 10005}, "finger width 10.005 um"),
+    (dummy_row, DUMMIES, {"dummy_w": 4005}, "dummy finger width 4.005 um is over 4.000 um"),
+    (dummy_row, DUMMIES, {"l": 4005}, r"\bL 4\.005 um"),
+    (dummy_row, DUMMIES, {"fingers": 18}, "fingers 18 is over 16"),
+    (dummy_row, DUMMIES, {"gap": 2005}, "gap 2.005 um is over 2.000 um"),
+    (mim_array, MIM, {"rows": 9, "assignment": ("1221", "2112") * 4 + ("1221",)}, "rows 9 is over 8"),
+    (mim_array, MIM, {"columns": 9, "assignment": ("122111221", "211222112")}, "columns 9 is over 8"),
+    (mim_array, MIM, {"dummy_ring": 3}, "dummy_ring 3 is over 2"),
+]
+
+GREATEST_INSIDE = [
+    (pass_array, PASS, {"l": 1000}),
+    (pass_array, PASS, {"finger_w": 20000}),
+    (pass_array, PASS, {"fingers": 12}),
+    (pass_array, PASS, {"segments": 12}),
+    (pass_array, WIDE_PASS, {"load_ma": 20.0}),
+    (diff_pair, PAIR, {"l": 4000}),
+    (diff_pair, PAIR, {"w": 4 * 10000}),
+    (diff_pair, PAIR, {"fingers": 32, "w": 32 * 2000, "pattern": "abba_baab"}),
+    (diff_pair, PAIR, {"dummies": 4}),
+    (cascode_mirror, MIRROR, {"mirror_w": 16000}),
+    (cascode_mirror, MIRROR, {"cascode_w": 16000}),
+    (cascode_mirror, MIRROR, {"mirror_l": 8000, "cascode_l": 8000}),
+    (cascode_mirror, MIRROR, {"ratios": (1, 48)}),
+    (cascode_mirror, MIRROR, {"ratios": (48, 16)}),
+    (cascode_mirror, MIRROR, {"dummies": 4}),
+    (divider, DIVIDER, {"unit_l": 100000}),
+    (divider, DIVIDER, {"upper": 32}),
+    (divider, DIVIDER, {"lower": 32}),
+    (divider, DIVIDER, {"dummies": 4}),
+    (guard_ring, RING, {"width": 2000}),
+    (guard_ring, RING, {"clearance": 5000}),
+    (guard_ring, RING, {"l": 4000}),
+    (guard_ring, RING, {"finger_w": 10000}),
+    (guard_ring, RING, {"fingers": 16}),
+    (dummy_row, DUMMIES, {"finger_w": 10000}),
+    (dummy_row, DUMMIES, {"dummy_w": 4000}),
+    (dummy_row, DUMMIES, {"l": 4000}),
+    (dummy_row, DUMMIES, {"fingers": 16}),
+    (dummy_row, DUMMIES, {"gap": 2000}),
+    (mim_array, MIM, {"rows": 8, "assignment": ("1221", "2112") * 4}),
+    (mim_array, MIM, {"columns": 8, "assignment": ("12211221", "21122112")}),
+]
+
+
+@pytest.mark.parametrize("generator,base,changes,words", GREATEST_PAST, ids=ids(GREATEST_PAST))
+def test_past_greatest_is_refused_and_writes_nothing(generator, base, changes, words, tmp_path):
+    params = replace(base, **changes)
+    with pytest.raises(ValueError, match=words):
+        cells.write(generator, params, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("generator,base,changes", GREATEST_INSIDE, ids=ids(GREATEST_INSIDE))
+def test_at_greatest_draws(generator, base, changes, tmp_path):
+    params = replace(base, **changes)
+    gds, spice = cells.write(generator, params, tmp_path)
+    for path in (gds, spice):
+        assert (tmp_path / path).stat().st_size > 0
+
+
+# the greatest cells: each lies inside its range, and together they reach every bound of it
+def reached(generator, params):
+    if generator is cascode_mirror:
+        return {"unit_w": max(params.mirror_w, params.cascode_w),
+                "l": max(params.mirror_l, params.cascode_l),
+                "branch_units": max(params.ratios), "units": sum(params.ratios),
+                "dummies": params.dummies}
+    if generator is divider:
+        return {"unit_l": params.unit_l, "arm_units": min(params.upper, params.lower),
+                "dummies": params.dummies}
+    return {key: getattr(params, key) for key in generator.GREATEST}
+
+
+@pytest.mark.parametrize("generator", [pass_array, diff_pair, cascode_mirror, divider, guard_ring,
+                                       dummy_row, mim_array], ids=lambda module: module.__name__)
+def test_greatest_cells_reach_every_bound(generator):
+    found = [(name, params) for name, (module, params) in cells.GREATEST.items()
+             if module is generator]
+    assert found
+    for name, params in found:
+        assert name == params.name
+        params.check()
+    for key, greatest in generator.GREATEST.items():
+        assert max(reached(generator, params)[key] for _, params in found) == greatest, key
+    if generator is mim_array:
+        assert max(params.w for _, params in found) == mim_array.MAX_SIDE
+        assert max(params.l for _, params in found) == mim_array.MAX_SIDE
+
+
+def test_greatest_matched_cells_are_those_with_a_marker():
+    marker = tech.LAYERS["match_marker"]
+    marked = set()
+    for name, (generator, params) in cells.GREATEST.items():
+        drawn = generator.layout(params)
+        index = drawn.layout.find_layer(*marker)
+        if index is not None and not drawn.cell.bbox_per_layer(index).empty():
+            marked.add(name)
+    assert marked == set(cells.GREATEST_MATCHED)
