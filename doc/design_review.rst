@@ -324,3 +324,23 @@ A finding is high when it would let a binding row of the specification fail or g
      - low
      - The bench prints the frequency of the reading (`gm_hz`) beside the margin, and the extracted netlist of step 4b, with its wiring, reads the margin again. The figure stays a stretch row and gates nothing.
      - Bench loop, 47.97 to 66.50 dB on the schematic on commit 8ba743c; tests/unit/test_ldo_loop_bench.py checks gm_hz against the analytic loops.
+   * - F45
+     - Every generator accepted any size that the kit's models cover. A random draw on commit 3e942a4 (seed 20261225) gave pass arrays of four fingers of 986.86 um at L 19.235 um and of ten fingers of 761.10 um. Each took over two minutes to draw and came to 393 and 593 MB of GDS, and a sign-off run holding them finished neither DRC nor LVS in 30 minutes on 3 cores. Pairs, rings and dummy rows of 530 to 820 um fingers and a mim array of 26.6 um by 23.8 um units in 3 by 14 could not be judged either.
+     - medium
+     - Every generator has a range with a greatest value for each size, in the tables of the primitive reference, and ``Params.check()`` refuses a size past it before anything is written. The cells with every greatest value at once (``cells.GREATEST``) are signed off outside CI with ``make greatest``, which lowered two bounds (F47).
+     - tests/unit/test_limits.py, a case just past and one at each greatest value, a test that the greatest cells reach every bound, and one that the tables give the code's values. ``make greatest`` on commit 9e73b48, in the primitive reference (Greatest sizes).
+   * - F46
+     - The guard-ring rule deck judged only the diffusion that touches a marker. A copy of pair_p_w16_l1_abba_baab whose marker was cut down to the upper row (6.658, 2.744 to 13.389, 7.594 um), with the lower row moved 7 um down into a larger ring, passed at 4.538 um, although that row lies 17.131 um from the nearest licon.
+     - medium
+     - Each ring of the group's type that holds the group judges every diffusion in its hole, dummy rows included. Diffusion that the ring cannot judge fails the ring with the place of the first piece, and a ring that judged everything ranks before one that did not. The figures of the reference cells are unchanged. Diffusion outside every ring of the group's type is still not judged by the deck, and Magic's DRC is the check for it.
+     - tests/unit/test_guard_ring_deck.py, on the case written by tests/cases/guard_ring/shrunk_marker.py (far row below and above the marker, and the row in place), with diffusion of the other type in p-tap, n-tap and resistor rings, and n-diffusion in a resistor ring. ``make rings`` on every cell of cells.MATCHED.
+   * - F47
+     - Two first choices of a greatest size broke the latch-up reach. A dummy_row cell of 10 um dummies around a device of 10 um fingers failed Magic's LU.2 at 11 points, and a mirror of 20 um units put the point between its two rows 15.701 um from the nearest ring contact. Magic passed the mirror, because it grows its reach as a square, but the guard-ring rule deck measures a straight line.
+     - medium
+     - The greatest dummy width is 4 um (farthest diffusion 12.891 um) and the greatest mirror unit 16 um (13.701 um).
+     - ``make greatest``, in the primitive reference (Greatest sizes).
+   * - F48
+     - The guard-ring rule deck could not judge the greatest mirror. Its 1.7 mm rows hold thousands of points at the same farthest distance, and resolving each to 0.01 nm took 3.2 million steps (108 s) in a scratch count with the limit raised, past the deck's limit of 2 million, so the deck failed with "not found within 2000000 steps".
+     - low
+     - The farthest point is found to 1 nm, the step in which the figure is printed, and to 0.01 nm only while 15 um lies between the best point and the greatest bound left, so the verdict is decided as before. The same scratch count gave the mirror 0.4 million steps (27 s).
+     - tests/unit/test_guard_ring_deck.py, three contacts about a point off every split of the box at 15 um plus and minus 0.02 and 0.5 nm (the case 0.02 nm past the limit passes wrongly when the finer step is turned off in a scratch call) and 400 nm inside. ``make greatest``.

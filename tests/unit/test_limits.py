@@ -1,4 +1,6 @@
+import re
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
@@ -253,6 +255,13 @@ GREATEST_PAST = [
     (mim_array, MIM, {"rows": 9, "assignment": ("1221", "2112") * 4 + ("1221",)}, "rows 9 is over 8"),
     (mim_array, MIM, {"columns": 9, "assignment": ("122111221", "211222112")}, "columns 9 is over 8"),
     (mim_array, MIM, {"dummy_ring": 3}, "dummy_ring 3 is over 2"),
+    # the two pass arrays of the random draw that no sign-off run could finish
+    (pass_array, PASS, {"device": "pfet_01v8", "l": 19235, "finger_w": 986860, "fingers": 4,
+                        "segments": 9, "load_ma": 15.269}, r"\bL 19\.235 um is over"),
+    (pass_array, PASS, {"device": "pfet_01v8", "l": 5115, "finger_w": 761095, "fingers": 10,
+                        "segments": 23, "load_ma": 17.375}, r"\bL 5\.115 um is over"),
+    (pass_array, PASS, {"device": "pfet_01v8", "l": 1000, "finger_w": 986860, "fingers": 4,
+                        "segments": 9, "load_ma": 15.269}, "finger width 986.860 um is over"),
 ]
 
 GREATEST_INSIDE = [
@@ -344,3 +353,75 @@ def test_greatest_matched_cells_are_those_with_a_marker():
         if index is not None and not drawn.cell.bbox_per_layer(index).empty():
             marked.add(name)
     assert marked == set(cells.GREATEST_MATCHED)
+
+
+# the range tables of the primitive reference give the same greatest values
+DOC = Path(__file__).resolve().parents[2] / "doc" / "primitives.md"
+DOC_ROWS = {
+    pass_array: {"l": ("l", 0), "finger_w": ("finger_w", 0), "fingers": ("fingers", 0),
+                 "segments": ("segments", 0), "load_ma": ("load_ma", 0)},
+    diff_pair: {"l": ("l", 0), "finger_w": ("finger width (w / fingers)", 0),
+                "fingers": ("fingers", 0), "dummies": ("dummies", 0)},
+    cascode_mirror: {"unit_w": ("mirror_w, cascode_w", 0), "l": ("mirror_l, cascode_l", 0),
+                     "branch_units": ("ratios", 0), "units": ("ratios", 1),
+                     "dummies": ("dummies", 0)},
+    guard_ring: {"width": ("width", 0), "clearance": ("clearance", 0), "l": ("l", 0),
+                 "finger_w": ("finger_w", 0), "fingers": ("fingers", 0)},
+    dummy_row: {"l": ("l", 0), "finger_w": ("finger_w", 0), "dummy_w": ("dummy_w", 0),
+                "fingers": ("fingers", 0), "gap": ("gap", 0)},
+    mim_array: {"rows": ("rows, columns", 0), "columns": ("rows, columns", 0),
+                "dummy_ring": ("dummy_ring", 0)},
+    divider: {"unit_l": ("unit_l", 0), "arm_units": ("upper, lower", 0), "dummies": ("dummies", 0)},
+}
+
+
+def range_table(text, section):
+    """Parameter and greatest cell of each row of a section's range table."""
+    body = text.split(f"\n## {section}\n", 1)[1].split("\n## ", 1)[0]
+    header = "| Parameter | Default | Least | Greatest | Reason |"
+    assert body.count(header) == 1, section
+    rows = {}
+    for line in body.split(header, 1)[1].splitlines()[2:]:
+        if not line.startswith("|"):
+            break
+        cells_of_row = [cell.strip() for cell in line.strip("|").split("|")]
+        assert len(cells_of_row) == 5, line
+        rows[cells_of_row[0]] = cells_of_row[3]
+    return rows
+
+
+def mismatches(text, generator):
+    """Keys of the generator's range whose greatest value the text's table does not give."""
+    rows = range_table(text, generator.__name__.rsplit(".", 1)[-1])
+    assert set(DOC_ROWS[generator]) == set(generator.GREATEST)
+    found = []
+    for key, (parameter, place) in DOC_ROWS[generator].items():
+        numbers = re.findall(r"\d+(?:\.\d+)?", rows[parameter])
+        if float(numbers[place]) != generator.GREATEST[key]:
+            found.append(key)
+    if generator is mim_array and not float(rows["w"]) == float(rows["l"]) == mim_array.MAX_SIDE:
+        found.append("w, l")
+    return found
+
+
+@pytest.mark.parametrize("generator", list(DOC_ROWS), ids=lambda module: module.__name__)
+def test_range_table_gives_the_greatest_of_the_code(generator):
+    assert mismatches(DOC.read_text(), generator) == []
+
+
+@pytest.mark.parametrize("old,new,generator,keys", [
+    ("| segments | 6 | 1 | 12 |", "| segments | 6 | 1 | 13 |", pass_array, ["segments"]),
+    ("48 units on one branch, 64 in all", "48 units on one branch, 63 in all", cascode_mirror,
+     ["units"]),
+    ("| l | 5000 | 2000 | 30000 |", "| l | 5000 | 2000 | 29000 |", mim_array, ["w, l"]),
+])
+def test_range_table_with_a_changed_value_differs(old, new, generator, keys):
+    text = DOC.read_text()
+    assert text.count(old) == 1
+    assert mismatches(text.replace(old, new), generator) == keys
+
+
+def test_range_table_missing_fails():
+    text = DOC.read_text().replace("| Parameter | Default | Least | Greatest | Reason |", "", 1)
+    with pytest.raises(AssertionError):
+        range_table(text, "pass_array")

@@ -9,7 +9,7 @@ CayLdoCells is a Python library of SKY130 layout primitives. Each primitive has 
 | `make` | makes the venv and builds every GDS and SPICE netlist under build/ |
 | `make test` | builds, runs the unit tests and the guard-ring rule deck, runs `signoff run` on every configuration in full, prints signoff/pending, and fails when any of them fails |
 
-`.ci/run` installs what CI needs and calls `make test`.
+`.ci/run` installs what CI needs and calls `make test`. `make greatest` builds the greatest cell that each generator accepts and signs off its layout outside CI (Primitive reference, Greatest sizes).
 
 ## Tools
 
@@ -21,10 +21,10 @@ The project needs these tools on the machine: Python 3.11 (the venv is made from
 
 | Folder | Contents |
 | --- | --- |
-| cayldo/ | the package: `tech.py` (layers and rule values), `draw.py`, `devices.py` (finger stacks, contacts, a plain wired row, the precision poly resistor), `schematic.py`, `primitives/` (one generator a primitive), `blocks/ldo/` (the LDO's candidates as Hdl21 modules), `checks/` (the guard-ring rule deck), `cells.py` (the reference cells and the blocks that are built) |
+| cayldo/ | the package: `tech.py` (layers and rule values), `draw.py`, `devices.py` (finger stacks, contacts, a plain wired row, the precision poly resistor), `schematic.py`, `primitives/` (one generator a primitive), `blocks/ldo/` (the LDO's candidates as Hdl21 modules), `checks/` (the guard-ring rule deck), `cells.py` (the reference cells, the greatest cells and the blocks that are built) |
 | benches/prims/ | characterisation decks of the primitives |
 | benches/ldo/ | the LDO's eight benches, which signoff/ldo.toml runs on the cell `ldo` |
-| signoff/ | `prims.toml`, `ldo.toml`, copies of the locked limits, `pending` |
+| signoff/ | `prims.toml`, `ldo.toml`, `greatest.toml` (run by `make greatest` only), copies of the locked limits, `pending` |
 | tests/ | pytest: `unit/` on the built views before sign-off, `cases/` for inputs written here, `faults/` for the planted-fault patches that signoff applies to a copy |
 | doc/ | primitive reference, the project's review table (design_review.rst) and the LDO notes |
 

@@ -1,6 +1,6 @@
 # Primitive reference
 
-Every generator takes one frozen parameter object. `layout(params)` draws the cell with klayout.db and returns it with the gate boxes of each device group, and `schematic_module(params)` returns the Hdl21 module with the same ports. `Params.check()` runs first in both, so a parameter past its limit raises a ValueError before anything is drawn or written. Lengths are integers in nm on the 5 nm grid. Gate length and finger width must also lie inside the device's model bins in the kit's continuous models, because ngspice finds no model outside them (L up to 20.2 um and fingers up to 1010 um for the 1.8 V devices, L 0.5 to 0.905 um and fingers up to 101 um for nfet_03v3_nvt). In the schematic `w` is the total width of a device over all its fingers, `nf` the finger count and `m` the number of parallel devices. Dummy fingers appear in the schematic as devices with drain and source on one net, which LVS drops on both sides.
+Every generator takes one frozen parameter object. `layout(params)` draws the cell with klayout.db and returns it with the gate boxes of each device group, and `schematic_module(params)` returns the Hdl21 module with the same ports. `Params.check()` runs first in both, so a parameter past its limit raises a ValueError before anything is drawn or written. Lengths are integers in nm on the 5 nm grid. Gate length and finger width must also lie inside the device's model bins in the kit's continuous models, because ngspice finds no model outside them (L up to 20.2 um and fingers up to 1010 um for the 1.8 V devices, L 0.5 to 0.905 um and fingers up to 101 um for nfet_03v3_nvt). The models are no reason to draw such sizes, so each generator's table gives its range, the least and the greatest value of every parameter. The greatest values leave room over every size that the LDO uses, and the cell with all of them at once is signed off (Greatest sizes, at the end). The modulator's specification is not written yet, so that room is all that is known to be left for it. In the schematic `w` is the total width of a device over all its fingers, `nf` the finger count and `m` the number of parallel devices. Dummy fingers appear in the schematic as devices with drain and source on one net, which LVS drops on both sides.
 
 The figures below come from `make test` on commit 8d0242b (configuration signoff/prims.toml, extracted netlists with `rc` parasitics), unless a line names another run. The pair figures come from `signoff run signoff/prims.toml` on commit 7f66544, which added the dummy rows, and the 300-sample line from `signoff sim signoff/prims.toml pairoffset_n pairoffset_p pairoffset_nvt --corner tt --samples 300` on the same commit.
 
@@ -8,14 +8,14 @@ The figures below come from `make test` on commit 8d0242b (configuration signoff
 
 A segmented array of p-channel pass devices in one row of shared diffusion, with one dummy finger at each end of the row whose gate, source and drain sit on VIN. The segments lie side by side along the row, and neighbouring segments share the source between them. Sources drop on met1 to a VIN bar that lies on the n-tap ring, and each inner source also rises through its own via stack to the met3 VIN bus, which covers the bar and the lower part of the row. Drains rise on met2 to the segment's own strap above the row. Each strap joins the met3 VOUT bus, which covers the straps and the upper part of the row, through one via2 bank, so removing that bank cuts the segment. The gates meet on a poly, li and met1 bar above the diffusion, which runs to the met2 G pad at the left end. The n-tap ring on VIN closes the n-well.
 
-| Parameter | Default | Limit |
-| --- | --- | --- |
-| device | pfet_01v8_lvt | a p-channel device of tech.DEVICES |
-| l | 350 | the device minimum (poly.1b gives 0.35 um for pfet_01v8_lvt) up to the model bins' longest gate |
-| finger_w | 7000 | at least 5000, because narrow fingers of pfet_01v8_lvt leak more for the same width |
-| fingers | 6 | per segment, even and at least 2, so that every segment starts and ends on a source |
-| segments | 6 | at least 1 |
-| load_ma | 5.0 | positive, and at most what the widest strip over one source or drain region carries (below) |
+| Parameter | Default | Least | Greatest | Reason |
+| --- | --- | --- | --- | --- |
+| device | pfet_01v8_lvt | | | a p-channel device of tech.DEVICES (pfet_01v8 or pfet_01v8_lvt) |
+| l | 350 | the device minimum (0.35 um for pfet_01v8_lvt by poly.1b) | 1000 | The LDO draws the shortest gate for the least R_on. At 1 um R_on is about three times as high. |
+| finger_w | 7000 | 5000 | 20000 | Narrow fingers of pfet_01v8_lvt leak more for the same width. The greatest is about three times the LDO's 7 um. |
+| fingers | 6 | 2 | 12 | per segment, and even, so that every segment starts and ends on a source |
+| segments | 6 | 1 | 12 | 144 fingers of 20 um (2880 um) are eleven times the LDO's 252 um |
+| load_ma | 5.0 | above 0 | 20.0, and at most what the widest strip over one source or drain region carries (below) | four times the LDO's full load |
 
 Metal is sized by the electromigration estimates in `tech.CURRENT_MA_PER_UM` (met1 and met2 0.65 mA/um, met3 1.5 mA/um). The kit ships no such rule, so these are the open_pdks maintainers' estimates for sky130's aluminium layers. A source or drain region carries two fingers' share of `load_ma`. Its source met1 is drawn as wide as the spacing to the drain met1 on both sides allows (1.34 um at L 0.35 um), and its drain met2 is sized for the region current, at least 0.56 um. The VIN bar and the straps carry only one region's current sideways, because every strip lands on its own run of vias, and the two met3 buses carry the whole load. A heavy load widens the buses, which pushes the straps and the top edge of the cell up.
 
@@ -78,14 +78,15 @@ A common-centroid differential pair. The pattern unit is two fingers of one side
 
 In the one-row pattern the wiring is not fully symmetric. Side A has the nearer gate and drain tracks, so its li gate stubs and met1 drain straps are shorter than those of side B, and only side B's stubs cross the other side's tracks. Side A's outer units border the dummies, while side B's units border each other.
 
-| Parameter | Default | Limit |
-| --- | --- | --- |
-| device | nfet_01v8 | any device of tech.DEVICES (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, nfet_03v3_nvt) |
-| w | 8000 | one side, all fingers, a whole number of grid steps per finger |
-| l | 1000 | the device minimum up to the model bins' longest gate |
-| fingers | 4 | per side, even, a multiple of 4 (abba) or 8 (abba_baab) |
-| pattern | abba | abba or abba_baab |
-| dummies | 1 | at each end of every row, at least 1 |
+| Parameter | Default | Least | Greatest | Reason |
+| --- | --- | --- | --- | --- |
+| device | nfet_01v8 | | | any device of tech.DEVICES (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, nfet_03v3_nvt) |
+| w | 8000 | fingers times the least finger width | fingers times the greatest finger width (320 um) | one side, all fingers, a whole number of grid steps per finger |
+| finger width (w / fingers) | 2000 | the device's least width in the model bins | 10000 | The LDO's input pair has 5 um fingers. A wider pair takes more fingers. |
+| l | 1000 | the device minimum | 4000, or the longest gate of the model bins where that is shorter (0.905 um for nfet_03v3_nvt) | The LDO's pair uses 0.9 um, and a pair is drawn near its shortest gate for gm. |
+| fingers | 4 | 4 (abba) or 8 (abba_baab) | 32 | per side, a multiple of 4 (abba) or 8 (abba_baab). The LDO's pair has 8. |
+| pattern | abba | | | abba or abba_baab |
+| dummies | 1 | 1 | 4 | at each end of every row |
 
 | Port | Net |
 | --- | --- |
@@ -144,15 +145,15 @@ Each unit's mirror drain lies under its cascode source and is joined to it by a 
 
 With `cascode = False` the same generator draws the mirror row alone. Its drains rise straight to the tracks, and the cell has no VCAS port.
 
-| Parameter | Default | Limit |
-| --- | --- | --- |
-| device | nfet_01v8 | any device of tech.DEVICES, used for both rows |
-| mirror_w, mirror_l | 2000, 2000 | width of one unit (both fingers) and gate length of the mirror devices. The finger width is half the unit width, on the 5 nm grid and inside the device's model bins, and so is L |
-| cascode_w, cascode_l | 4000, 2000 | the same for the cascode devices. The two gate lengths differ by a multiple of 10 nm, because the rows centre their gates on one pitch. Not checked when `cascode` is off |
-| ratios | (1, 4) | unit counts of IN and each output, at least 1 each, 2 to 9 branches. For the default pattern at most one branch may have an odd count |
-| pattern | centroid | centroid, or the units in order as letters (A for IN, B for OUT1 and so on) with every centroid at the row centre |
-| cascode | True | False draws a simple mirror |
-| dummies | 1 | dummy gates at each end of every row, at least 1 |
+| Parameter | Default | Least | Greatest | Reason |
+| --- | --- | --- | --- | --- |
+| device | nfet_01v8 | | | any device of tech.DEVICES, used for both rows |
+| mirror_w, cascode_w | 2000, 4000 | twice the device's least finger width | 16000 | Width of one unit (both fingers), with the finger width on the 5 nm grid. The LDO's units are 1 to 4 um. Units of 20 um put the point midway between the two rows 15.70 um from the ring's nearest contact, past the latch-up reach (Greatest sizes, below). |
+| mirror_l, cascode_l | 2000, 2000 | the device minimum | 8000 | The LDO's mirrors use 1 and 2 um. The two lengths differ by a multiple of 10 nm, because the rows centre their gates on one pitch. The cascode's sizes are not checked when `cascode` is off. |
+| ratios | (1, 4) | 1 unit a branch, 2 branches | 48 units on one branch, 64 in all, 9 branches | The LDO's widest mirror has 32 units on one branch and 42 in all. For the default pattern at most one branch may have an odd count. |
+| pattern | centroid | | | centroid, or the units in order as letters (A for IN, B for OUT1 and so on) with every centroid at the row centre |
+| cascode | True | | | False draws a simple mirror |
+| dummies | 1 | 1 | 4 | dummy gates at each end of every row |
 
 | Port | Layer | Net |
 | --- | --- | --- |
@@ -222,12 +223,15 @@ The default clearance of 0.28 um from the content to the ring's tap is the large
 
 The reference cells ring one device of the base MOS generator (`devices.wired_row`, an even number of fingers wired out to an S bar, a G bar and a D bar). A ring alone has no device, and `signoff` refuses LVS on a schematic without one, so the device also lets LVS show that the ring ties the body.
 
-| Parameter | Default | Limit |
-| --- | --- | --- |
-| kind | p | p (p-tap in substrate) or n (n-tap in n-well), and the one that ties the device's body |
-| width | 410 | at least 410, on the grid |
-| clearance | 280 | at least 280, on the grid |
-| device, finger_w, l, fingers | nfet_01v8, 2000, 500, 2 | the wired device, inside the model bins, an even finger count of at least 2 |
+| Parameter | Default | Least | Greatest | Reason |
+| --- | --- | --- | --- | --- |
+| kind | p | | | p (p-tap in substrate) or n (n-tap in n-well), and the one that ties the device's body |
+| device | nfet_01v8 | | | the wired device, any device of tech.DEVICES |
+| width | 410 | 410 | 2000 | The generators draw 410. |
+| clearance | 280 | 280 | 5000 | The generators draw 280. |
+| finger_w | 2000 | the device's least finger width | 10000 | the wired device, inside the model bins |
+| l | 500 | the device minimum | 4000 | the wired device |
+| fingers | 2 | 2 | 16 | the wired device, an even count |
 
 | Port | Layer | Net |
 | --- | --- | --- |
@@ -247,11 +251,14 @@ The pass array keeps its dummy fingers at both ends of its one row and has no du
 
 The reference cells put a dummy row of one finger more at each end than the wired device has under and over it, inside a ring of the body's kind.
 
-| Parameter | Default | Limit |
-| --- | --- | --- |
-| device, finger_w, l, fingers | nfet_01v8, 2000, 500, 4 | the wired device, as for guard_ring |
-| dummy_w | 1000 | the dummies' finger width, inside the model bins |
-| gap | 280 | the device's extent to each dummy row, at least the ring clearance |
+| Parameter | Default | Least | Greatest | Reason |
+| --- | --- | --- | --- | --- |
+| device | nfet_01v8 | | | the wired device and the dummies, any device of tech.DEVICES |
+| finger_w | 2000 | the device's least finger width | 10000 | the wired device, as for guard_ring |
+| l | 500 | the device minimum | 4000 | the wired device and the dummies |
+| fingers | 4 | 2 | 16 | the wired device, an even count |
+| dummy_w | 1000 | the device's least finger width | 4000 | The pairs and mirrors draw 1 um. Dummies of 10 um put the middle of a wired device of 10 um past the latch-up reach (Greatest sizes, below). |
+| gap | 280 | 280, the ring clearance | 2000 | the device's extent to each dummy row |
 
 | Port | Layer | Net |
 | --- | --- | --- |
@@ -275,13 +282,13 @@ Both plates of every dummy unit sit on DUM. The dummies' bottom plates merge int
 
 The spacing follows the kit's MiM rules. Magic's full rules ask 1.34 um from a capm to metal3 of any other net (capm.11, where the KLayout deck asks 0.5 um), and capm.2b asks 1.2 um between bottom plates, so the columns are 1.48 um apart. Each channel keeps 1.34 um of clearance from both rows of capm before its via pads and lanes, which makes it 4.48 um tall for one capacitor and 0.7 um taller for each further one. No via2 lies under or near a capm (capm.8). The array has no tap ring. In the extracted netlist the substrate is Magic's untied substrate node, which signoff ties to ground, so the bottom-plate parasitic is measured to ground.
 
-| Parameter | Default | Limit |
-| --- | --- | --- |
-| w | 5000 | unit capm width, 2500 to 30000, a multiple of 10 nm (four risers of 0.4 um must fit side by side over the unit, and the kit's generator stops at 30 um) |
-| l | 5000 | unit capm length, 2000 to 30000, a multiple of 10 nm (the kit's generator's range) |
-| rows, columns | 2, 4 | active units, at least 1 each |
-| assignment | ("1221", "2112") | a tuple of `rows` strings of `columns` digits, capacitors numbered from 1 up to at most 9 with none skipped, every capacitor's centroid at the centre of the array |
-| dummy_ring | 1 | rings of dummy units, at least 1 |
+| Parameter | Default | Least | Greatest | Reason |
+| --- | --- | --- | --- | --- |
+| w | 5000 | 2500 | 30000 | Unit capm width, a multiple of 10 nm. Four risers of 0.4 um must fit side by side over the unit, and the kit's generator stops at 30 um. |
+| l | 5000 | 2000 | 30000 | unit capm length, a multiple of 10 nm, the range of the kit's generator |
+| rows, columns | 2, 4 | 1 | 8 | Active units. The LDO's largest capacitor has 10 units of 16 um in 2 rows of 5, and 64 units of 30 um hold about 115 pF. |
+| assignment | ("1221", "2112") | | | a tuple of `rows` strings of `columns` digits, capacitors numbered from 1 up to at most 9 with none skipped, every capacitor's centroid at the centre of the array |
+| dummy_ring | 1 | 1 | 2 | rings of dummy units |
 
 | Port | Layer | Net |
 | --- | --- | --- |
@@ -334,12 +341,12 @@ The kit's 2 kohm/sq resistor needs about a seventh of the squares of its 300 ohm
 
 Each head is drawn as the kit's own device draws it. The poly runs 2.08 um past the body marker (poly_res, 66/13), a licon slot of 0.19 um by 2.0 um starts at the marker's edge, and li and met1 cover the head and reach 0.08 um into the body. Magic reads the poly under urpm outside the marker as the head contact and extracts the marker's length as `l`. One urpm and one npc cover the whole row, segments stand 0.48 um apart (poly.9), and the psdm fills the inside of the ring so that its edge never faces the ring's own implant across a gap. Every head rises or drops on a met1 stub to a met2 track of its net in the channel, and the three ports have full-width tracks of their own outside the links. The dummies' heads run in met1 straight to the ring. A `guard_ring` of p-tap encloses the row, and the urpm rectangle is drawn again on the marker layer 250/0, so the guard-ring rule deck judges the group.
 
-| Parameter | Default | Limit |
-| --- | --- | --- |
-| w | 690 | one of the kit's widths, 350, 690, 1410, 2850 or 5730 |
-| unit_l | 23780 | body length of one unit, at least 560 on the 5 nm grid (the model takes l - 0.0592 um as its effective length, and its length term assumes 0.5 um of that). The model sets no upper length, so none is set here |
-| upper, lower | 8, 8 | units of each arm, at least 1, not both odd (no row of two odd counts reads the same from both ends) |
-| dummies | 1 | dummy segments at each end of the row, at least 1 |
+| Parameter | Default | Least | Greatest | Reason |
+| --- | --- | --- | --- | --- |
+| w | 690 | | | one of the kit's widths, 350, 690, 1410, 2850 or 5730 |
+| unit_l | 23780 | 560 | 100000 | Body length of one unit, on the 5 nm grid. The model takes l - 0.0592 um as its effective length, and its length term assumes 0.5 um of that. The model sets no upper length, and the LDO's feedback divider has units of 48 um. |
+| upper, lower | 8, 8 | 1 | 32 | Units of each arm, not both odd, because no row of two odd counts reads the same from both ends. The LDO's bias resistor has 8 a side. |
+| dummies | 1 | 1 | 4 | dummy segments at each end of the row |
 
 | Port | Layer | Net |
 | --- | --- | --- |
@@ -390,9 +397,11 @@ The sigma is compared with the model's coefficient. One unit of 0.69 um by 23.78
 
 ## Guard-ring rule deck
 
-Every matched group carries a rectangle on the marker layer 250/0, and the deck in cayldo/checks/guard_ring.py requires each group to lie inside a closed tap ring of its own type. N-diffusion (diff under nsdm outside n-well) needs a p-tap ring (tap under psdm outside n-well), and p-diffusion (diff under psdm in n-well) needs an n-tap ring (tap under nsdm) in the same n-well. A ring is closed when its tap is one loop around the whole marker, so a gap of one database unit fails. Every point of the group's diffusion must lie within 15 um, in a straight line, of the centre of a licon on the ring's tap under li. This is the latch-up rule of the SKY130 periphery rules (LU.2 for n-diffusion, LU.3 for p-diffusion), measured from the licon's centre as Magic's sky130A technology file measures it. Magic grows its reach as a square, so a group that passes the deck also passes Magic's check.
+Every matched group carries a rectangle on the marker layer 250/0, and the deck in cayldo/checks/guard_ring.py requires each group to lie inside a closed tap ring of its own type. The diffusion under the marker sets that type. N-diffusion (diff under nsdm outside n-well) needs a p-tap ring (tap under psdm outside n-well), and p-diffusion (diff under psdm in n-well) needs an n-tap ring (tap under nsdm) in the same n-well. A ring is closed when its tap is one loop around the whole marker, so a gap of one database unit fails. The ring then judges every diffusion in its hole, not only what the marker covers, because a marker drawn short must not hide a row. Dummy rows are judged as well. Every point of that diffusion must lie within 15 um, in a straight line, of the centre of a licon on the ring's tap under li. This is the latch-up rule of the SKY130 periphery rules (LU.2 for n-diffusion, LU.3 for p-diffusion), measured from the licon's centre as Magic's sky130A technology file measures it. A p-tap ring judges only n-diffusion and an n-tap ring only p-diffusion. Any other diffusion in the hole fails the ring, and the deck prints the place of the first such piece in um. When several rings hold a group, a ring that judged all the diffusion in its hole is preferred, and among those the deck reports the one with the nearest farthest point. Magic grows its reach as a square, so a group that passes the deck also passes Magic's check.
 
-A marker over no diffusion but over precision poly resistors (poly under urpm) marks a resistor group, as in the divider. Such a group sits on the substrate, so it needs a closed p-tap ring with at least one contact on it and no n-well inside. The latch-up reach applies to diffusion only, so the deck measures no distance for it.
+The farthest point is found by branch and bound to 1 nm, the step in which it is printed, and to 0.01 nm while 15 um lies between the best point found and the greatest bound of the boxes left, so the verdict does not depend on the coarser step and 15 um exactly passes. A long row holds thousands of points at the same farthest distance, and resolving each of them to 0.01 nm would take the greatest mirror over 3 million steps.
+
+A marker over no diffusion but over precision poly resistors (poly under urpm) marks a resistor group, as in the divider. Such a group sits on the substrate, so it needs a closed p-tap ring with at least one contact on it and no n-well inside. The latch-up reach applies to diffusion only, so the deck measures no distance for it. N-diffusion in the hole of a resistor group's ring is judged by the reach of LU.2, and any other diffusion there fails the ring.
 
 The deck runs as `python -m cayldo.checks.guard_ring FILE.gds [FILE.gds ...]`. It prints one line for each group, with the ring it found and the distance from the farthest diffusion point to its nearest contact, and a final line with the worst group. It exits non-zero when a group fails or when it can't judge a file (a missing or unreadable GDS, a GDS without a marker, a marker over neither diffusion nor a precision resistor, or over both kinds of diffusion). `make test` runs it as `make rings` after the unit tests on every built cell named in `cells.MATCHED`, and a unit test holds that list equal to the reference cells whose layout carries the marker, so a new matched cell joins by adding its name there.
 
@@ -407,4 +416,32 @@ The deck runs as `python -m cayldo.checks.guard_ring FILE.gds [FILE.gds ...]`. I
 | divider_w0p69_1to1 | p-tap, 326 contacts | none, resistor group |
 | divider_w0p35_1to2 | p-tap, 156 contacts | none, resistor group |
 
-The pair figures come from `make rings` on commit ca2cd29, the mirror figures from the same target on commit ef0f929 and the divider figures from it on commit cb5ed45. They agree with a hand calculation from the ring's geometry. In pair_n_w8_l1_abba the licon rows above and below the row lie 8.55 um apart at a 0.34 um pitch, so the farthest point is midway between them and between two licons, at the square root of 4.275 squared plus 0.17 squared, which is 4.278 um. The p-channel pair's lower row has its top edge 4.535 um from the bottom licon row, which gives 4.538 um the same way. Before the dummy rows (commit 94dac7a) the figures were 3.589 um and 4.109 um. In mirror_n_1to4 the licon rows lie at -0.205 um and 9.815 um, and the farthest point is the bottom edge of the cascode row at 4.83 um, 4.985 um below the upper row, which with half the pitch gives 4.988 um.
+The pair figures come from `make rings` on commit ca2cd29, the mirror figures from the same target on commit ef0f929 and the divider figures from it on commit cb5ed45. `make rings` on commit 7687add, where the deck first judged every diffusion in the ring's hole, gave the same figures for every cell. They agree with a hand calculation from the ring's geometry. In pair_n_w8_l1_abba the licon rows above and below the row lie 8.55 um apart at a 0.34 um pitch, so the farthest point is midway between them and between two licons, at the square root of 4.275 squared plus 0.17 squared, which is 4.278 um. The p-channel pair's lower row has its top edge 4.535 um from the bottom licon row, which gives 4.538 um the same way. Before the dummy rows (commit 94dac7a) the figures were 3.589 um and 4.109 um. In mirror_n_1to4 the licon rows lie at -0.205 um and 9.815 um, and the farthest point is the bottom edge of the cascode row at 4.83 um, 4.985 um below the upper row, which with half the pitch gives 4.988 um.
+
+## Greatest sizes
+
+`cells.GREATEST` holds a cell for each generator with every greatest value of its range at once. Where the generator draws both channel types it holds one cell of each, and the pair also has one of nfet_03v3_nvt at that device's longest gate. `make greatest` builds the thirteen cells, runs `signoff run signoff/greatest.toml --only drc,lvs,pex` on them (the kit's DRC decks, LVS with sizes, and extraction with `rc` parasitics) and then the guard-ring rule deck on the six that hold a matched group. The configuration includes the locked limits of the primitives. CI does not run it.
+
+`taskset -c 0,1 make greatest` on commit 9e73b48 took 402 s on two cores, about 70 s of it in the deck. Every cell is clean in DRC, matches in LVS with sizes and extracts, and the deck passes all six groups. signoff ends SIGNOFF PARTIAL, as it must with `--only`, and names the groups that were not run (lock, lef, spec, rebuilt, goals, faults). The same signoff command alone took 2 min 16 s on eight cores.
+
+| Cell | Sizes | Size (um) | Area (um2) | Devices in LVS | Wiring (fF) | Farthest diffusion (um) |
+| --- | --- | --- | --- | --- | --- | --- |
+| greatest_pass_array_lvt | pfet_01v8_lvt, 12 segments of 12 fingers of 20 um by 1 um, 20 mA | 238.92 x 28.26 | 6752 | 14 | 2289 | no marker |
+| greatest_pass_array | the same in pfet_01v8 | 238.92 x 28.26 | 6752 | 14 | 2289 | no marker |
+| greatest_pair_n | nfet_01v8, 320 um / 4 um a side, 32 fingers, abba_baab, 4 dummies | 185.57 x 30.25 | 5614 | 98 | 407.8 | 12.536 |
+| greatest_pair_p | the same in pfet_01v8 | 185.68 x 30.36 | 5637 | 98 | 1132 | 12.536 |
+| greatest_pair_nvt | the same in nfet_03v3_nvt at L 0.905 um | 61.77 x 30.25 | 1869 | 98 | 219.2 | 12.536 |
+| greatest_mirror_n | nfet_01v8_lvt, units of 16 um / 8 um in both rows, 48 + 8 x 2 units, 4 dummies | 1695.47 x 28.06 | 47575 | 270 | 2982 | 13.701 |
+| greatest_mirror_p | the same in pfet_01v8_lvt | 1695.58 x 28.17 | 47764 | 270 | 8694 | 13.701 |
+| greatest_ring_p | p-tap 2 um wide, 5 um clear, around nfet_01v8 of 16 fingers of 10 um by 4 um | 87.00 x 25.60 | 2227 | 1 | 70.17 | no marker |
+| greatest_ring_n | n-tap, the same around pfet_01v8 | 87.11 x 25.71 | 2240 | 1 | 364.0 | no marker |
+| greatest_dummies_n | nfet_01v8 of 16 fingers of 10 um by 4 um, dummies of 4 um, 2 um gap | 83.38 x 26.44 | 2205 | 37 | 69.71 | no marker |
+| greatest_dummies_p | the same in pfet_01v8 | 83.49 x 26.55 | 2217 | 37 | 342.0 | no marker |
+| greatest_mim | 8 x 8 units of 30 um, two capacitors, two dummy rings | 382.16 x 417.26 | 159460 | 144 | 9069 | no marker |
+| greatest_divider | 32 + 32 units of 100 um by 5.73 um, 4 dummies | 448.67 x 110.69 | 49663 | 72 | 492.4 | resistor group |
+
+The sizes are the cells' bounding boxes, the areas, device counts and wiring come from signoff's report of the run, and the farthest diffusion is the deck's. LVS counts devices after merging parallel fingers and dropping shorted dummies.
+
+Two first choices of a greatest value failed this run and were lowered (review row F47). With dummies of 10 um around a wired device of 10 um fingers, Magic's DRC found the wired device's middle past the 15 um reach of LU.2 at 11 points, so the greatest dummy width is 4 um, where the farthest diffusion lies 12.891 um from a ring contact. With mirror units of 20 um the point midway between the two rows lay 15.701 um from the nearest contact. Magic passed that cell, because it grows its reach as a square, but the deck measures a straight line, so the greatest unit is 16 um (13.701 um). Those two distances come from the deck's own farthest-point search run on the drawn cells in a scratch script, since the dummy_row cell carries no marker. The first deck run on the greatest mirror ran out of its 2 million steps, which led to the coarser search step of the deck (Guard-ring rule deck, above).
+
+The random draw that found the issue (review row F45) put pass arrays of 986.86 um and 761.10 um fingers through `check()`. Both are now refused for their gate length, which check() reads before the finger width.
