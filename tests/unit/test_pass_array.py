@@ -18,7 +18,7 @@ DRAWN = {
     "load_10": {"load_ma": 10},
 }
 
-COUNTS = [(fingers, segments) for fingers in (2, 4, 6, 8, 12, 24) for segments in (1, 2, 3, 4, 6)]
+COUNTS = [(fingers, segments) for fingers in (2, 4, 6, 8, 12) for segments in (1, 2, 3, 4, 6, 12)]
 
 
 def strip_widths(gds, params):

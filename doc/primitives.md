@@ -444,4 +444,4 @@ The sizes are the cells' bounding boxes, the areas, device counts and wiring com
 
 Two first choices of a greatest value failed this run and were lowered (review row F47). With dummies of 10 um around a wired device of 10 um fingers, Magic's DRC found the wired device's middle past the 15 um reach of LU.2 at 11 points, so the greatest dummy width is 4 um, where the farthest diffusion lies 12.891 um from a ring contact. With mirror units of 20 um the point midway between the two rows lay 15.701 um from the nearest contact. Magic passed that cell, because it grows its reach as a square, but the deck measures a straight line, so the greatest unit is 16 um (13.701 um). Those two distances come from the deck's own farthest-point search run on the drawn cells in a scratch script, since the dummy_row cell carries no marker. The first deck run on the greatest mirror ran out of its 2 million steps, which led to the coarser search step of the deck (Guard-ring rule deck, above).
 
-The random draw that found the issue (review row F45) put pass arrays of 986.86 um and 761.10 um fingers through `check()`. Both are now refused for their gate length, which check() reads before the finger width.
+The random draw that found the issue (review row F45) put pass arrays of 986.86 um and 761.10 um fingers through `check()`. Both are now refused for their gate length, which check() reads before the finger width. The same draw's mim array of 26.6 um by 23.8 um units, whose DRC had not finished in 20 minutes in a run beside those pass arrays, lies inside the new range in rows of up to 8 units. A scratch configuration holding only that unit size in 3 rows of 8 (`signoff run --only drc,lvs,pex`, on commit b5e7f92) passed DRC, LVS and extraction in 30 s on eight cores.
