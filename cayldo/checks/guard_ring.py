@@ -309,6 +309,7 @@ def farthest(boxes, centres, tolerance=TOLERANCE, deciding=DECIDING, limit=LIMIT
 
     for box in boxes:
         visit(box, centres)
+
     def unsettled():
         top = -heap[0][0]
         if top > best[0] + tolerance:
