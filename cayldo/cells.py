@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from dataclasses import replace
 
 from . import schematic
 from .blocks.ldo import follower
@@ -61,47 +62,36 @@ CELLS = {
 
 
 # The greatest size that each generator accepts, with every bound of its range
-# at once. They are signed off outside CI (signoff/greatest.toml).
-GREATEST = {
-    "greatest_pass_array_lvt": (pass_array, pass_array.Params(
-        name="greatest_pass_array_lvt", device="pfet_01v8_lvt", l=1000, finger_w=20000,
-        fingers=12, segments=12, load_ma=20.0)),
-    "greatest_pass_array": (pass_array, pass_array.Params(
-        name="greatest_pass_array", device="pfet_01v8", l=1000, finger_w=20000, fingers=12,
-        segments=12, load_ma=20.0)),
-    "greatest_pair_n": (diff_pair, diff_pair.Params(
-        name="greatest_pair_n", device="nfet_01v8", w=320000, l=4000, fingers=32,
-        pattern="abba_baab", dummies=4)),
-    "greatest_pair_p": (diff_pair, diff_pair.Params(
-        name="greatest_pair_p", device="pfet_01v8", w=320000, l=4000, fingers=32,
-        pattern="abba_baab", dummies=4)),
-    "greatest_pair_nvt": (diff_pair, diff_pair.Params(
-        name="greatest_pair_nvt", device="nfet_03v3_nvt", w=320000, l=905, fingers=32,
-        pattern="abba_baab", dummies=4)),
-    "greatest_mirror_n": (cascode_mirror, cascode_mirror.Params(
-        name="greatest_mirror_n", device="nfet_01v8_lvt", mirror_w=16000, mirror_l=8000,
-        cascode_w=16000, cascode_l=8000, ratios=(48,) + (2,) * 8, dummies=4)),
-    "greatest_mirror_p": (cascode_mirror, cascode_mirror.Params(
-        name="greatest_mirror_p", device="pfet_01v8_lvt", mirror_w=16000, mirror_l=8000,
-        cascode_w=16000, cascode_l=8000, ratios=(48,) + (2,) * 8, dummies=4)),
-    "greatest_ring_p": (guard_ring, guard_ring.Params(
-        name="greatest_ring_p", kind="p", width=2000, clearance=5000, device="nfet_01v8",
-        finger_w=10000, l=4000, fingers=16)),
-    "greatest_ring_n": (guard_ring, guard_ring.Params(
-        name="greatest_ring_n", kind="n", width=2000, clearance=5000, device="pfet_01v8",
-        finger_w=10000, l=4000, fingers=16)),
-    "greatest_dummies_n": (dummy_row, dummy_row.Params(
-        name="greatest_dummies_n", device="nfet_01v8", finger_w=10000, l=4000, fingers=16,
-        dummy_w=4000, gap=2000)),
-    "greatest_dummies_p": (dummy_row, dummy_row.Params(
-        name="greatest_dummies_p", device="pfet_01v8", finger_w=10000, l=4000, fingers=16,
-        dummy_w=4000, gap=2000)),
-    "greatest_mim": (mim_array, mim_array.Params(
-        name="greatest_mim", w=30000, l=30000, rows=8, columns=8,
-        assignment=("12211221", "21122112") * 4, dummy_ring=2)),
-    "greatest_divider": (divider, divider.Params(
-        name="greatest_divider", w=5730, unit_l=100000, upper=32, lower=32, dummies=4)),
-}
+# at once, in each channel type that the generator draws. They are signed off
+# outside CI (signoff/greatest.toml).
+_PASS = pass_array.Params(name="greatest_pass_array_lvt", device="pfet_01v8_lvt", l=1000,
+                          finger_w=20000, fingers=12, segments=12, load_ma=20.0)
+_PAIR = diff_pair.Params(name="greatest_pair_n", device="nfet_01v8", w=320000, l=4000, fingers=32,
+                         pattern="abba_baab", dummies=4)
+_MIRROR = cascode_mirror.Params(name="greatest_mirror_n", device="nfet_01v8_lvt", mirror_w=16000,
+                                mirror_l=8000, cascode_w=16000, cascode_l=8000,
+                                ratios=(48,) + (2,) * 8, dummies=4)
+_RING = guard_ring.Params(name="greatest_ring_p", kind="p", width=2000, clearance=5000,
+                          device="nfet_01v8", finger_w=10000, l=4000, fingers=16)
+_DUMMIES = dummy_row.Params(name="greatest_dummies_n", device="nfet_01v8", finger_w=10000, l=4000,
+                            fingers=16, dummy_w=4000, gap=2000)
+GREATEST = {params.name: (generator, params) for generator, params in (
+    (pass_array, _PASS),
+    (pass_array, replace(_PASS, name="greatest_pass_array", device="pfet_01v8")),
+    (diff_pair, _PAIR),
+    (diff_pair, replace(_PAIR, name="greatest_pair_p", device="pfet_01v8")),
+    (diff_pair, replace(_PAIR, name="greatest_pair_nvt", device="nfet_03v3_nvt", l=905)),
+    (cascode_mirror, _MIRROR),
+    (cascode_mirror, replace(_MIRROR, name="greatest_mirror_p", device="pfet_01v8_lvt")),
+    (guard_ring, _RING),
+    (guard_ring, replace(_RING, name="greatest_ring_n", kind="n", device="pfet_01v8")),
+    (dummy_row, _DUMMIES),
+    (dummy_row, replace(_DUMMIES, name="greatest_dummies_p", device="pfet_01v8")),
+    (mim_array, mim_array.Params(name="greatest_mim", w=30000, l=30000, rows=8, columns=8,
+                                 assignment=("12211221", "21122112") * 4, dummy_ring=2)),
+    (divider, divider.Params(name="greatest_divider", w=5730, unit_l=100000, upper=32, lower=32,
+                             dummies=4)),
+)}
 
 # greatest cells that hold a matched group, which `make greatest` gives the deck
 GREATEST_MATCHED = ("greatest_pair_n", "greatest_pair_p", "greatest_pair_nvt", "greatest_mirror_n",

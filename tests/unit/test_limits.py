@@ -192,34 +192,9 @@ INSIDE += [
 ]
 
 
-def ids(cases):
-    names = []
-    for case in cases:
-        generator, _, changes = case[:3]
-        words = [f"{key}={value}" for key, value in changes.items()]
-        names.append("-".join([generator.__name__.rsplit(".", 1)[-1], *words]))
-    return names
-
-
-@pytest.mark.parametrize("generator,base,changes,words", PAST, ids=ids(PAST))
-def test_past_limit_is_refused_and_writes_nothing(generator, base, changes, words, tmp_path):
-    params = replace(base, **changes)
-    with pytest.raises(ValueError, match=words):
-        cells.write(generator, params, tmp_path)
-    assert list(tmp_path.iterdir()) == []
-
-
-@pytest.mark.parametrize("generator,base,changes", INSIDE, ids=ids(INSIDE))
-def test_inside_limit_draws(generator, base, changes, tmp_path):
-    params = replace(base, **changes)
-    gds, spice = cells.write(generator, params, tmp_path)
-    for path in (gds, spice):
-        assert (tmp_path / path).stat().st_size > 0
-
-
 # just past and at the greatest of each generator's range
 WIDE_PASS = replace(PASS, fingers=12, segments=6)
-GREATEST_PAST = [
+PAST += [
     (pass_array, PASS, {"l": 1005}, r"\bL 1\.005 um is over 1\.000 um, the greatest"),
     (pass_array, PASS, {"finger_w": 20005}, "finger width 20.005 um is over 20.000 um"),
     (pass_array, PASS, {"fingers": 14}, "fingers per segment 14 is over 12"),
@@ -264,7 +239,7 @@ GREATEST_PAST = [
                         "segments": 9, "load_ma": 15.269}, "finger width 986.860 um is over"),
 ]
 
-GREATEST_INSIDE = [
+INSIDE += [
     (pass_array, PASS, {"l": 1000}),
     (pass_array, PASS, {"finger_w": 20000}),
     (pass_array, PASS, {"fingers": 12}),
@@ -299,16 +274,25 @@ GREATEST_INSIDE = [
 ]
 
 
-@pytest.mark.parametrize("generator,base,changes,words", GREATEST_PAST, ids=ids(GREATEST_PAST))
-def test_past_greatest_is_refused_and_writes_nothing(generator, base, changes, words, tmp_path):
+def ids(cases):
+    names = []
+    for case in cases:
+        generator, _, changes = case[:3]
+        words = [f"{key}={value}" for key, value in changes.items()]
+        names.append("-".join([generator.__name__.rsplit(".", 1)[-1], *words]))
+    return names
+
+
+@pytest.mark.parametrize("generator,base,changes,words", PAST, ids=ids(PAST))
+def test_past_limit_is_refused_and_writes_nothing(generator, base, changes, words, tmp_path):
     params = replace(base, **changes)
     with pytest.raises(ValueError, match=words):
         cells.write(generator, params, tmp_path)
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("generator,base,changes", GREATEST_INSIDE, ids=ids(GREATEST_INSIDE))
-def test_at_greatest_draws(generator, base, changes, tmp_path):
+@pytest.mark.parametrize("generator,base,changes", INSIDE, ids=ids(INSIDE))
+def test_inside_limit_draws(generator, base, changes, tmp_path):
     params = replace(base, **changes)
     gds, spice = cells.write(generator, params, tmp_path)
     for path in (gds, spice):
