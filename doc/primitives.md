@@ -11,7 +11,7 @@ A segmented array of p-channel pass devices in one row of shared diffusion, with
 | Parameter | Default | Least | Greatest | Reason |
 | --- | --- | --- | --- | --- |
 | device | pfet_01v8_lvt | | | a p-channel device of tech.DEVICES (pfet_01v8 or pfet_01v8_lvt) |
-| l | 350 | the device minimum (0.35 um for pfet_01v8_lvt by poly.1b) | 1000 | The LDO draws the shortest gate for the least R_on. At 1 um R_on is about three times as high. |
+| l | 350 | the device minimum (0.35 um for pfet_01v8_lvt by poly.1b) | 1000 | The LDO draws the shortest gate for the least R_on, which grows about in proportion to L. |
 | finger_w | 7000 | 5000 | 20000 | Narrow fingers of pfet_01v8_lvt leak more for the same width. The greatest is about three times the LDO's 7 um. |
 | fingers | 6 | 2 | 12 | per segment, and even, so that every segment starts and ends on a source |
 | segments | 6 | 1 | 12 | 144 fingers of 20 um (2880 um) are eleven times the LDO's 252 um |
@@ -227,8 +227,8 @@ The reference cells ring one device of the base MOS generator (`devices.wired_ro
 | --- | --- | --- | --- | --- |
 | kind | p | | | p (p-tap in substrate) or n (n-tap in n-well), and the one that ties the device's body |
 | device | nfet_01v8 | | | the wired device, any device of tech.DEVICES |
-| width | 410 | 410 | 2000 | The generators draw 410. |
-| clearance | 280 | 280 | 5000 | The generators draw 280. |
+| width | 410 | 410 | 2000 | Every generator draws its rings at the least width. |
+| clearance | 280 | 280 | 5000 | The divider and dummy_row draw the least clearance, and the other generators place their rings by their own floorplans. |
 | finger_w | 2000 | the device's least finger width | 10000 | the wired device, inside the model bins |
 | l | 500 | the device minimum | 4000 | the wired device |
 | fingers | 2 | 2 | 16 | the wired device, an even count |
