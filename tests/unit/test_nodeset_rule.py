@@ -28,7 +28,7 @@ BROKEN = [
 def test_benches_that_seed():
     # shutdown solves with EN low and needs no seed
     assert SEEDED == ["accuracy.sp", "dropout.sp", "enable.sp", "iq.sp", "load.sp", "loop.sp",
-                      "psrr.sp"]
+                      "psrr.sp", "steps.sp"]
 
 
 @pytest.mark.parametrize("bench", SEEDED)
