@@ -6,7 +6,7 @@ import sys
 from dataclasses import replace
 
 from . import schematic
-from .blocks.ldo import follower
+from .blocks.ldo import classab, follower
 from .primitives import cascode_mirror, diff_pair, divider, dummy_row, guard_ring, mim_array, pass_array
 
 CELLS = {
@@ -97,14 +97,16 @@ GREATEST = {params.name: (generator, params) for generator, params in (
 GREATEST_MATCHED = ("greatest_pair_n", "greatest_pair_p", "greatest_pair_nvt", "greatest_mirror_n",
                     "greatest_mirror_p", "greatest_divider")
 
-# blocks drawn so far as schematics only; signoff/ldo.toml runs the benches on them
+# blocks drawn so far as schematics only, by file name; each is the subcircuit
+# ldo, which signoff/ldo.toml and signoff/ldo_rival.toml run the benches on
 BLOCKS = {
     "ldo": (follower, follower.Params(name="ldo")),
+    "ldo_rival": (classab, classab.Params(name="ldo")),
 }
 
 
-def write_schematic(generator, params, out):
-    spice = os.path.join(out, "spice", f"{params.name}.spice")
+def write_schematic(name, generator, params, out):
+    spice = os.path.join(out, "spice", f"{name}.spice")
     os.makedirs(os.path.dirname(spice), exist_ok=True)
     text = schematic.spice(generator.schematic_module(params))
     with open(spice, "w") as handle:
@@ -143,7 +145,7 @@ def main(argv=None):
         parser.error(f"unknown cells: {' '.join(unknown)}")
     for name in names:
         if name in BLOCKS:
-            print(write_schematic(*BLOCKS[name], args.out))
+            print(write_schematic(name, *BLOCKS[name], args.out))
             continue
         generator, params = known[name]
         for path in write(generator, params, args.out):
