@@ -1,11 +1,12 @@
 """The rival: a two-stage amplifier with a class-AB gate driver and a step detector.
 
-A folded-cascode stage drives the high-impedance node A. A carries the native
-follower that pulls the pass gate up and, through an inverting switch, the
-common-source pull-down, so that A is the driver's one input. A Miller
-capacitor from VSNS to A sets the dominant pole; none is on the gate. Two
-comparators hold VSNS against a low-passed copy of itself and, past their
-trigger level, pull A down on a fall of VSNS and push it up on a rise.
+A folded-cascode stage drives the high-impedance node A, which a Miller
+capacitor from VSNS makes the dominant pole; none is on the gate. A resistor
+carries A to the driver's input AD, which holds the native follower that
+pulls the pass gate up and the steering switch of the common-source
+pull-down. Two comparators hold VSNS against a low-passed copy of itself and,
+past their trigger level, pull AD down on a fall of VSNS and up on a rise,
+which the resistor lets them do without moving the Miller capacitor.
 """
 
 from dataclasses import dataclass
@@ -25,21 +26,27 @@ class Params:
     pair_fingers: int = 8
     pair_l: int = 900
     cap_side: int = 16000          # every mim unit
-    miller_units: int = 8          # VSNS to A
-    lowpass_units: int = 2         # the detectors' copy of VSNS
+    miller_units: int = 16         # VSNS to A
+    highpass_units: int = 2        # VSNS to X
     fold_units: int = 4            # 0.25 uA units
     tail_units: int = 4
-    floor_units: int = 1           # least pull-down bias
-    limit_units: int = 8           # greatest pull-down bias
-    detector_units: int = 2        # tail of each comparator
+    floor_l: int = 4000            # least pull-down bias, 26 nA
+    sink_bias_l: int = 16000       # least zero-load sink, 6.6 nA
+    limit_units: int = 8           # pull-down bias that the switch adds
+    detector_units: int = 4        # tail of each comparator
+    packet_w: int = 24000          # each detector's output, 12 uA at 96 half units
+    isolation_l: int = 6000        # A to AD, four units
     pulldown_w: int = 4000         # four times its diode
-    follower_w: int = 8000
-    shunt_w: int = 50000
+    replica_w: int = 1000          # L 1 um, so that it barely leaks at zero load
+    ceiling_w: int = 8000          # the copy's ceiling, about 4 uA
+    follower_w: int = 40000
     keeper_w: int = 20000
+    sink_w: int = 40000            # 760 times its diode
+    floor_sink_w: int = 40000      # 760 times its diode
 
 
-def divider_module(name, units):
-    return divider.schematic_module(divider.Params(name=name, w=690, unit_l=23780,
+def resistor_module(name, unit_l, units):
+    return divider.schematic_module(divider.Params(name=name, w=690, unit_l=unit_l,
                                                    upper=units, lower=units))
 
 
@@ -57,7 +64,7 @@ def schematic_module(params=Params()):
     def add(name, instance):
         m.add(instance, name=name)
 
-    gate, a, mid = net("gate"), net("a"), net("mid")
+    gate, a, ad, mid = net("gate"), net("a"), net("ad"), net("mid")
     en, enb = net("en_i"), net("enb")
 
     # pass device
@@ -75,21 +82,27 @@ def schematic_module(params=Params()):
     add("off_a", nfet(1000, 150)(d=a, g=enb, s=vss, b=vss))
     add("discharge", nfet(4000, 150)(d=vsns, g=enb, s=vss, b=vss))
 
-    # bias: native follower from VREF onto 1.2 Mohm, 0.5 uA into two units
+    # bias: native follower from VREF onto 1.2 Mohm, 0.5 uA into four half units
     pb, vr, rb = net("pb"), net("vr"), net("rb")
     add("follower", nfet(8000, 900, nf=4, device="nfet_03v3_nvt")(d=pb, g=m.VREF, s=vr, b=vss))
-    add("rbias", divider_module("bias_resistor_w0p69", 8)(TOP=vr, MID=net("rbias_mid"), BOT=rb,
-                                                           B=vss))
+    add("rbias", resistor_module("bias_resistor_w0p69", 23780, 8)(
+        TOP=vr, MID=net("rbias_mid"), BOT=rb, B=vss))
     add("bias_on", nfet(1000, 150)(d=rb, g=en, s=vss, b=vss))
     add("off_pb", pfet(1000, 150)(d=pb, g=en, s=vin, b=vin))
     nb, ncas, pcas, xr = net("nb"), net("ncas"), net("pcas"), net("xr")
-    fold_a, fold_b, mis, md = net("fold_a"), net("fold_b"), net("mis"), net("md")
+    fold_a, fold_b, mis, md, s2 = (net("fold_a"), net("fold_b"), net("mis"), net("md"),
+                                   net("s2"))
     # half units of 0.125 uA, so that every branch holds an even count
-    bias_p = mirror("bias_p", "pfet_01v8_lvt", 1000, 2000,
+    bias_p = mirror("bias_p", "pfet_01v8_lvt", 4000, 2000,
                     tuple(2 * units for units in (2, 1, 1, params.fold_units, params.fold_units,
-                                                  params.limit_units, params.floor_units)))
-    add("bias_p", bias_p(IN=pb, OUT1=nb, OUT2=ncas, OUT3=fold_a, OUT4=fold_b, OUT5=mis, OUT6=md,
-                         VDD=vin))
+                                                  params.limit_units)))
+    add("bias_p", bias_p(IN=pb, OUT1=nb, OUT2=ncas, OUT3=fold_a, OUT4=fold_b, OUT5=mis, VDD=vin))
+    # small currents beside the mirror
+    add("floor", pfet(420, params.floor_l, device="pfet_01v8_lvt")(d=md, g=pb, s=vin, b=vin))
+    add("ceiling", pfet(params.ceiling_w, 500, nf=2, device="pfet_01v8_lvt")(
+        d=net("replica_s"), g=pb, s=vin, b=vin))
+    add("sink_bias", pfet(420, params.sink_bias_l, device="pfet_01v8_lvt")(d=s2, g=pb, s=vin,
+                                                                          b=vin))
     tail, det_down, det_up = net("tail"), net("det_down_s"), net("det_up_s")
     bias_n = mirror("bias_n", "nfet_01v8_lvt", 1000, 2000,
                     tuple(2 * units for units in (1, params.tail_units, 1, 1,
@@ -100,7 +113,7 @@ def schematic_module(params=Params()):
     add("cas_bias", nfet(1000, 4000, device="nfet_01v8_lvt")(d=ncas, g=ncas, s=vss, b=vss))
 
     # error amplifier: VREF against VSNS / 2, output A
-    add("divider", divider_module("divider_w0p69", 8)(TOP=vsns, MID=mid, BOT=vss, B=vss))
+    add("divider", resistor_module("divider_w0p69", 23780, 8)(TOP=vsns, MID=mid, BOT=vss, B=vss))
     # Junctions that hold MID between a diode under VSS and a diode over VIN,
     # long enough that their leakage is small beside the 1 uA divider. The
     # kit's poly resistor turns negative some hundred volts across a unit, and
@@ -120,51 +133,85 @@ def schematic_module(params=Params()):
     add("amp_load", load(IN=xbc, OUT1=a, VCAS=ncas, VSS=vss))
     cmiller = capacitor("cap_miller", params.cap_side, params.miller_units)
     add("cap_miller", cmiller(T1=a, B1=vsns, DUM=vss))
+    add("isolation", resistor_module("isolation_resistor_w0p69", params.isolation_l, 2)(
+        TOP=a, MID=net("isolation_mid"), BOT=ad, B=vss))
 
-    # class-AB driver: A falls, the follower lets go and the switch opens the
-    # pull-down's bias from the floor up to the limit
-    add("pullup", nfet(params.follower_w, 900, nf=2, device="nfet_03v3_nvt")(
-        d=vin, g=a, s=gate, b=vss))
-    add("steer", pfet(2000, 500)(d=md, g=a, s=mis, b=vin))
+    # class-AB driver: AD falls, the follower lets go and the switch adds the
+    # limit to the pull-down's bias, which also carries a copy of the pass
+    # current, so that the driver's idle follows the load
+    add("pullup", nfet(params.follower_w, 900, nf=8, device="nfet_03v3_nvt")(
+        d=vin, g=ad, s=gate, b=vss))
+    add("steer", pfet(2000, 500)(d=md, g=ad, s=mis, b=vin))
+    # the copy's drain sits one source-gate voltage above MID, near VOUT
+    add("replica", pfet(params.replica_w, 1000, device="pfet_01v8_lvt")(
+        d=net("replica_d"), g=gate, s=net("replica_s"), b=vin))
+    add("replica_cascode", pfet(1000, 500, device="pfet_01v8_lvt")(
+        d=md, g=mid, s=net("replica_d"), b=vin))
     add("pulldown_diode", nfet(1000, 1000, device="nfet_01v8_lvt")(d=md, g=md, s=vss, b=vss))
     add("pulldown", nfet(params.pulldown_w, 1000, nf=2, device="nfet_01v8_lvt")(
         d=gate, g=md, s=vss, b=vss))
 
-    # zero-load sink and keeper: as A nears VIN a copy of the reference diode
-    # takes A's surplus, which sinks the pass leakage from VSNS and holds the
-    # gate on VIN
+    # zero-load sinks and keeper: a least sink keeps the pass device's
+    # transconductance up at zero load. As A nears the top of its range, a
+    # copy of a reference diode from VIN takes A's surplus into the second
+    # sink's diode, so that the sink follows the pass leakage. A smaller copy
+    # feeds a comparator that switches the keeper on once A is within about
+    # its last 100 mV, and the keeper holds the gate on VIN, where the
+    # leakage is least. Both act only where the amplifier asks for less
+    # current than the pass device leaks.
     s, kp = net("s"), net("kp")
+    add("floor_sink_diode", nfet(420, 4000, device="nfet_01v8_lvt")(d=s2, g=s2, s=vss, b=vss))
+    add("floor_sink", nfet(params.floor_sink_w, 500, nf=4, device="nfet_01v8_lvt")(
+        d=vsns, g=s2, s=vss, b=vss))
+    s3 = net("s3")
     add("top_ref", pfet(1000, 1000, device="pfet_01v8_lvt")(d=xr, g=xr, s=vin, b=vin))
-    add("top_sense", pfet(16000, 1000, nf=16, device="pfet_01v8_lvt")(d=s, g=xr, s=a, b=vin))
-    add("sink_diode", nfet(420, 12000, device="nfet_01v8_lvt")(d=s, g=s, s=vss, b=vss))
-    add("sink", nfet(params.shunt_w, 1000, nf=10, device="nfet_01v8_lvt")(d=vsns, g=s, s=vss,
-                                                                          b=vss))
-    add("keeper_copy", nfet(420, 4000, device="nfet_01v8_lvt")(d=kp, g=s, s=vss, b=vss))
-    add("keeper_diode", pfet(420, 2000, device="pfet_01v8_lvt")(d=kp, g=kp, s=vin, b=vin))
+    add("top_sense", pfet(8000, 1000, nf=8, device="pfet_01v8_lvt")(d=s3, g=xr, s=a, b=vin))
+    add("sink_diode", nfet(420, 4000, device="nfet_01v8_lvt")(d=s3, g=s3, s=vss, b=vss))
+    add("sink", nfet(params.sink_w, 500, nf=4, device="nfet_01v8_lvt")(d=vsns, g=s3, s=vss,
+                                                                       b=vss))
+    add("top_keep", pfet(1000, 1000, device="pfet_01v8_lvt")(d=s, g=xr, s=a, b=vin))
+    add("keep_diode", nfet(420, 4000, device="nfet_01v8_lvt")(d=s, g=s, s=vss, b=vss))
+    add("keeper_sense", nfet(420, 4000, device="nfet_01v8_lvt")(d=kp, g=s, s=vss, b=vss))
+    add("keeper_threshold", pfet(420, params.sink_bias_l, device="pfet_01v8_lvt")(
+        d=kp, g=pb, s=vin, b=vin))
     add("keeper", pfet(params.keeper_w, 500, nf=2, device="pfet_01v8_lvt")(d=gate, g=kp, s=vin,
                                                                           b=vin))
 
-    # step detector: each comparator holds VSNS against its low-passed copy,
-    # sized 4:1 so that it trips some tens of millivolts from balance
-    lp = net("lp")
-    add("lowpass_r", divider_module("lowpass_resistor_w0p69", 8)(TOP=vsns, MID=net("lowpass_mid"),
-                                                                  BOT=lp, B=vss))
-    clp = capacitor("cap_lowpass", params.cap_side, params.lowpass_units)
-    add("cap_lowpass", clp(T1=lp, B1=vss, DUM=vss))
-    # a fall of VSNS: the narrow side, on the copy, sinks from A through a pair of mirrors
-    dn_p, dn_n = net("det_down_p"), net("det_down_n")
-    add("down_wide", nfet(4000, 500, nf=4, device="nfet_01v8_lvt")(d=vin, g=vsns, s=det_down,
-                                                                   b=vss))
-    add("down_narrow", nfet(1000, 500, device="nfet_01v8_lvt")(d=dn_p, g=lp, s=det_down, b=vss))
-    add("down_p", pfet(1000, 1000, device="pfet_01v8_lvt")(d=dn_p, g=dn_p, s=vin, b=vin))
-    add("down_p_copy", pfet(1000, 1000, device="pfet_01v8_lvt")(d=dn_n, g=dn_p, s=vin, b=vin))
-    add("down_n", nfet(1000, 1000, device="nfet_01v8_lvt")(d=dn_n, g=dn_n, s=vss, b=vss))
-    add("down_out", nfet(1000, 1000, device="nfet_01v8_lvt")(d=a, g=dn_n, s=vss, b=vss))
-    # a rise of VSNS: the narrow side, on VSNS, sources into A through a mirror
-    up_p = net("det_up_p")
-    add("up_wide", nfet(4000, 500, nf=4, device="nfet_01v8_lvt")(d=vin, g=lp, s=det_up, b=vss))
-    add("up_narrow", nfet(1000, 500, device="nfet_01v8_lvt")(d=up_p, g=vsns, s=det_up, b=vss))
-    add("up_p", pfet(1000, 1000, device="pfet_01v8_lvt")(d=up_p, g=up_p, s=vin, b=vin))
-    add("up_out", pfet(1000, 1000, device="pfet_01v8_lvt")(d=a, g=up_p, s=vin, b=vin))
+    # step detector: X follows VSNS through a capacitor and settles on VREF
+    # through 1.1 Mohm, so that X - VREF is VSNS less its low-passed copy.
+    # Each comparator's pair is sized 2:1 and trips where its narrow side
+    # carries half the tail, about 25 mV from balance; its output then
+    # switches a bounded current onto AD.
+    x = net("x")
+    add("highpass_r", resistor_module("highpass_resistor_w0p69", 23780, 8)(
+        TOP=m.VREF, MID=net("highpass_mid"), BOT=x, B=vss))
+    chp = capacitor("cap_highpass", params.cap_side, params.highpass_units)
+    add("cap_highpass", chp(T1=x, B1=vsns, DUM=vss))
+    # a fall of VSNS: the narrow side is on VREF
+    dn_p, dn_c, dn_k = net("det_down_p"), net("det_down_o"), net("det_down_k")
+    add("down_wide", nfet(2000, 500, nf=2, device="nfet_03v3_nvt")(d=vin, g=x, s=det_down, b=vss))
+    add("down_narrow", nfet(1000, 500, device="nfet_03v3_nvt")(d=dn_p, g=m.VREF, s=det_down,
+                                                                b=vss))
+    add("down_p", pfet(1000, 2000, device="pfet_01v8_lvt")(d=dn_p, g=dn_p, s=vin, b=vin))
+    add("down_p_copy", pfet(1000, 2000, device="pfet_01v8_lvt")(d=dn_c, g=dn_p, s=vin, b=vin))
+    add("down_ref", nfet(1000 * params.detector_units, 2000, nf=params.detector_units // 2,
+                         device="nfet_01v8_lvt")(d=dn_c, g=nb, s=vss, b=vss))
+    add("down_switch", nfet(1000, 150)(d=ad, g=dn_c, s=dn_k, b=vss))
+    add("down_limit", nfet(params.packet_w, 500, nf=4, device="nfet_01v8_lvt")(
+        d=dn_k, g=nb, s=vss, b=vss))
+    # a rise of VSNS: the narrow side is on X
+    up_p, up_c, up_k, up_i = (net("det_up_p"), net("det_up_o"), net("det_up_k"),
+                              net("det_up_i"))
+    add("up_wide", nfet(2000, 500, nf=2, device="nfet_03v3_nvt")(d=vin, g=m.VREF, s=det_up, b=vss))
+    add("up_narrow", nfet(1000, 500, device="nfet_03v3_nvt")(d=up_p, g=x, s=det_up, b=vss))
+    add("up_p", pfet(1000, 2000, device="pfet_01v8_lvt")(d=up_p, g=up_p, s=vin, b=vin))
+    add("up_p_copy", pfet(1000, 2000, device="pfet_01v8_lvt")(d=up_c, g=up_p, s=vin, b=vin))
+    add("up_ref", nfet(1000 * params.detector_units, 2000, nf=params.detector_units // 2,
+                       device="nfet_01v8_lvt")(d=up_c, g=nb, s=vss, b=vss))
+    add("up_invert_p", pfet(1000, 150)(d=up_i, g=up_c, s=vin, b=vin))
+    add("up_invert_n", nfet(1000, 2000, device="nfet_01v8_lvt")(d=up_i, g=nb, s=vss, b=vss))
+    add("up_switch", pfet(1000, 150)(d=ad, g=up_i, s=up_k, b=vin))
+    add("up_limit", pfet(params.packet_w, 500, nf=4, device="pfet_01v8_lvt")(
+        d=up_k, g=pb, s=vin, b=vin))
 
     return m
