@@ -32,7 +32,7 @@ class Params:
     tail_units: int = 4
     floor_l: int = 4000            # least pull-down bias, 26 nA
     sink_bias_l: int = 16000       # least zero-load sink, 6.6 nA
-    limit_units: int = 8           # pull-down bias that the switch adds
+    limit_w: int = 32000           # pull-down bias that the switch adds, about 16 uA
     detector_units: int = 4        # tail of each comparator
     packet_w: int = 24000          # each detector's output, 12 uA at 96 half units
     isolation_l: int = 6000        # A to AD, four units
@@ -94,11 +94,12 @@ def schematic_module(params=Params()):
                                    net("s2"))
     # half units of 0.125 uA, so that every branch holds an even count
     bias_p = mirror("bias_p", "pfet_01v8_lvt", 4000, 2000,
-                    tuple(2 * units for units in (2, 1, 1, params.fold_units, params.fold_units,
-                                                  params.limit_units)))
-    add("bias_p", bias_p(IN=pb, OUT1=nb, OUT2=ncas, OUT3=fold_a, OUT4=fold_b, OUT5=mis, VDD=vin))
+                    tuple(2 * units for units in (2, 1, 1, params.fold_units, params.fold_units)))
+    add("bias_p", bias_p(IN=pb, OUT1=nb, OUT2=ncas, OUT3=fold_a, OUT4=fold_b, VDD=vin))
     # small currents beside the mirror
     add("floor", pfet(420, params.floor_l, device="pfet_01v8_lvt")(d=md, g=pb, s=vin, b=vin))
+    add("limit", pfet(params.limit_w, 500, nf=4, device="pfet_01v8_lvt")(d=mis, g=pb, s=vin,
+                                                                         b=vin))
     add("ceiling", pfet(params.ceiling_w, 500, nf=2, device="pfet_01v8_lvt")(
         d=net("replica_s"), g=pb, s=vin, b=vin))
     add("sink_bias", pfet(420, params.sink_bias_l, device="pfet_01v8_lvt")(d=s2, g=pb, s=vin,
@@ -176,6 +177,10 @@ def schematic_module(params=Params()):
         d=kp, g=pb, s=vin, b=vin))
     add("keeper", pfet(params.keeper_w, 500, nf=2, device="pfet_01v8_lvt")(d=gate, g=kp, s=vin,
                                                                           b=vin))
+    # Its threshold current is some nanoamperes and takes tens of
+    # microseconds to lift the keeper's gate, so the gate waits at VIN while
+    # EN is low, or the keeper holds the pass device off at start-up.
+    add("off_kp", pfet(1000, 150)(d=kp, g=en, s=vin, b=vin))
 
     # step detector: X follows VSNS through a capacitor and settles on VREF
     # through 1.1 Mohm, so that X - VREF is VSNS less its low-passed copy.
