@@ -30,17 +30,14 @@ class Params:
     highpass_units: int = 2        # VSNS to X
     fold_units: int = 4            # 0.25 uA units
     tail_units: int = 4
-    floor_l: int = 4000            # least pull-down bias, 26 nA
-    sink_bias_l: int = 16000       # least zero-load sink, 6.6 nA
-    limit_w: int = 32000           # pull-down bias that the switch adds, about 16 uA
+    sink_bias_l: int = 8000        # least zero-load sink, 13 nA
+    limit_w: int = 96000           # pull-down bias that the switch adds, about 48 uA
     detector_units: int = 4        # tail of each comparator
     packet_w: int = 24000          # each detector's output, 12 uA at 96 half units
     isolation_l: int = 6000        # A to AD, four units
-    pulldown_w: int = 4000         # four times its diode
-    replica_w: int = 1000          # L 1 um, so that it barely leaks at zero load
-    ceiling_w: int = 8000          # the copy's ceiling, about 4 uA
+    pulldown_w: int = 32000        # eight times its diode
+    diode_w: int = 5000            # 1:50 of the pass device
     follower_w: int = 40000
-    keeper_w: int = 20000
     sink_w: int = 40000            # 760 times its diode
     floor_sink_w: int = 40000      # 760 times its diode
 
@@ -97,24 +94,22 @@ def schematic_module(params=Params()):
                     tuple(2 * units for units in (2, 1, 1, params.fold_units, params.fold_units)))
     add("bias_p", bias_p(IN=pb, OUT1=nb, OUT2=ncas, OUT3=fold_a, OUT4=fold_b, VDD=vin))
     # small currents beside the mirror
-    add("floor", pfet(420, params.floor_l, device="pfet_01v8_lvt")(d=md, g=pb, s=vin, b=vin))
-    add("limit", pfet(params.limit_w, 500, nf=4, device="pfet_01v8_lvt")(d=mis, g=pb, s=vin,
+    add("limit", pfet(params.limit_w, 500, nf=8, device="pfet_01v8_lvt")(d=mis, g=pb, s=vin,
                                                                          b=vin))
-    add("ceiling", pfet(params.ceiling_w, 500, nf=2, device="pfet_01v8_lvt")(
-        d=net("replica_s"), g=pb, s=vin, b=vin))
     add("sink_bias", pfet(420, params.sink_bias_l, device="pfet_01v8_lvt")(d=s2, g=pb, s=vin,
                                                                           b=vin))
     tail, det_down, det_up = net("tail"), net("det_down_s"), net("det_up_s")
     bias_n = mirror("bias_n", "nfet_01v8_lvt", 1000, 2000,
-                    tuple(2 * units for units in (1, params.tail_units, 1, 1,
+                    tuple(2 * units for units in (1, params.tail_units, 1,
                                                   params.detector_units, params.detector_units)))
-    add("bias_n", bias_n(IN=nb, OUT1=tail, OUT2=pcas, OUT3=xr, OUT4=det_down, OUT5=det_up,
-                         VSS=vss))
+    add("bias_n", bias_n(IN=nb, OUT1=tail, OUT2=pcas, OUT3=det_down, OUT4=det_up, VSS=vss))
+    add("top_ref_bias", nfet(420, 4000, device="nfet_01v8_lvt")(d=xr, g=nb, s=vss, b=vss))
     add("pcas_bias", pfet(1000, 8000, device="pfet_01v8_lvt")(d=pcas, g=pcas, s=vin, b=vin))
     add("cas_bias", nfet(1000, 4000, device="nfet_01v8_lvt")(d=ncas, g=ncas, s=vss, b=vss))
 
     # error amplifier: VREF against VSNS / 2, output A
-    add("divider", resistor_module("divider_w0p69", 23780, 8)(TOP=vsns, MID=mid, BOT=vss, B=vss))
+    # two long units a side, so that the benches' nodesets on its inner nodes hold
+    add("divider", resistor_module("divider_w0p69", 94880, 2)(TOP=vsns, MID=mid, BOT=vss, B=vss))
     # Junctions that hold MID between a diode under VSS and a diode over VIN,
     # long enough that their leakage is small beside the 1 uA divider. The
     # kit's poly resistor turns negative some hundred volts across a unit, and
@@ -138,49 +133,33 @@ def schematic_module(params=Params()):
         TOP=a, MID=net("isolation_mid"), BOT=ad, B=vss))
 
     # class-AB driver: AD falls, the follower lets go and the switch adds the
-    # limit to the pull-down's bias, which also carries a copy of the pass
-    # current, so that the driver's idle follows the load
+    # limit to the pull-down's bias. A diode-connected copy of the pass
+    # device at 1:50 holds the gate, so that the pass current is fifty times
+    # the pull-down's excess over the follower, and the gate's pole moves
+    # with the load at gm_p / 50 over the gate's capacitance.
     add("pullup", nfet(params.follower_w, 900, nf=8, device="nfet_03v3_nvt")(
         d=vin, g=ad, s=gate, b=vss))
+    add("gate_diode", pfet(params.diode_w, 350, device="pfet_01v8_lvt")(d=gate, g=gate, s=vin,
+                                                                        b=vin))
     add("steer", pfet(2000, 500)(d=md, g=ad, s=mis, b=vin))
-    # the copy's drain sits one source-gate voltage above MID, near VOUT
-    add("replica", pfet(params.replica_w, 1000, device="pfet_01v8_lvt")(
-        d=net("replica_d"), g=gate, s=net("replica_s"), b=vin))
-    add("replica_cascode", pfet(1000, 500, device="pfet_01v8_lvt")(
-        d=md, g=mid, s=net("replica_d"), b=vin))
-    add("pulldown_diode", nfet(1000, 1000, device="nfet_01v8_lvt")(d=md, g=md, s=vss, b=vss))
-    add("pulldown", nfet(params.pulldown_w, 1000, nf=2, device="nfet_01v8_lvt")(
+    add("pulldown_diode", nfet(4000, 500, nf=2, device="nfet_01v8_lvt")(d=md, g=md, s=vss, b=vss))
+    add("pulldown", nfet(params.pulldown_w, 500, nf=8, device="nfet_01v8_lvt")(
         d=gate, g=md, s=vss, b=vss))
 
-    # zero-load sinks and keeper: a least sink keeps the pass device's
-    # transconductance up at zero load. As A nears the top of its range, a
-    # copy of a reference diode from VIN takes A's surplus into the second
-    # sink's diode, so that the sink follows the pass leakage. A smaller copy
-    # feeds a comparator that switches the keeper on once A is within about
-    # its last 100 mV, and the keeper holds the gate on VIN, where the
-    # leakage is least. Both act only where the amplifier asks for less
+    # zero-load sinks: a least sink keeps the pass device's transconductance
+    # up at zero load. As A nears the top of its range, a copy of a reference
+    # diode from VIN takes A's surplus into the second sink's diode, so that
+    # the sink follows the pass leakage where the amplifier asks for less
     # current than the pass device leaks.
-    s, kp = net("s"), net("kp")
     add("floor_sink_diode", nfet(420, 4000, device="nfet_01v8_lvt")(d=s2, g=s2, s=vss, b=vss))
     add("floor_sink", nfet(params.floor_sink_w, 500, nf=4, device="nfet_01v8_lvt")(
         d=vsns, g=s2, s=vss, b=vss))
     s3 = net("s3")
     add("top_ref", pfet(1000, 1000, device="pfet_01v8_lvt")(d=xr, g=xr, s=vin, b=vin))
-    add("top_sense", pfet(8000, 1000, nf=8, device="pfet_01v8_lvt")(d=s3, g=xr, s=a, b=vin))
+    add("top_sense", pfet(16000, 1000, nf=16, device="pfet_01v8_lvt")(d=s3, g=xr, s=a, b=vin))
     add("sink_diode", nfet(420, 4000, device="nfet_01v8_lvt")(d=s3, g=s3, s=vss, b=vss))
     add("sink", nfet(params.sink_w, 500, nf=4, device="nfet_01v8_lvt")(d=vsns, g=s3, s=vss,
                                                                        b=vss))
-    add("top_keep", pfet(1000, 1000, device="pfet_01v8_lvt")(d=s, g=xr, s=a, b=vin))
-    add("keep_diode", nfet(420, 4000, device="nfet_01v8_lvt")(d=s, g=s, s=vss, b=vss))
-    add("keeper_sense", nfet(420, 4000, device="nfet_01v8_lvt")(d=kp, g=s, s=vss, b=vss))
-    add("keeper_threshold", pfet(420, params.sink_bias_l, device="pfet_01v8_lvt")(
-        d=kp, g=pb, s=vin, b=vin))
-    add("keeper", pfet(params.keeper_w, 500, nf=2, device="pfet_01v8_lvt")(d=gate, g=kp, s=vin,
-                                                                          b=vin))
-    # Its threshold current is some nanoamperes and takes tens of
-    # microseconds to lift the keeper's gate, so the gate waits at VIN while
-    # EN is low, or the keeper holds the pass device off at start-up.
-    add("off_kp", pfet(1000, 150)(d=kp, g=en, s=vin, b=vin))
 
     # step detector: X follows VSNS through a capacitor and settles on VREF
     # through 1.1 Mohm, so that X - VREF is VSNS less its low-passed copy.
