@@ -6,7 +6,7 @@ import sys
 from dataclasses import replace
 
 from . import schematic
-from .blocks.ldo import classab, follower
+from .blocks.ldo import follower
 from .primitives import cascode_mirror, diff_pair, divider, dummy_row, guard_ring, mim_array, pass_array
 
 CELLS = {
@@ -97,11 +97,10 @@ GREATEST = {params.name: (generator, params) for generator, params in (
 GREATEST_MATCHED = ("greatest_pair_n", "greatest_pair_p", "greatest_pair_nvt", "greatest_mirror_n",
                     "greatest_mirror_p", "greatest_divider")
 
-# blocks drawn so far as schematics only, by file name; each is the subcircuit
-# ldo, which signoff/ldo.toml and signoff/ldo_rival.toml run the benches on
+# blocks drawn so far as schematics only, by file name; signoff/ldo.toml runs
+# the benches on the subcircuit ldo
 BLOCKS = {
     "ldo": (follower, follower.Params(name="ldo")),
-    "ldo_rival": (classab, classab.Params(name="ldo")),
 }
 
 

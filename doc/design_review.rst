@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs, reading and the review of the LDO's first candidate turned up since (F1 to F44). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
+This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture and R17 to R20 of its review of the rival, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs, reading and the review of the LDO's first candidate turned up since (F1 to F54). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
 
 A finding is high when it would let a binding row of the specification fail or give a wrong sign-off verdict, medium when it makes a stretch row fail or a figure or check mislead without a binding row failing, and low when it costs area, time or clarity but leaves every figure right.
 
@@ -94,6 +94,26 @@ A finding is high when it would let a binding row of the specification fail or g
      - high
      - No candidate puts a Miller capacitor on the gate node, and each candidate's step and enable response is worked by hand first.
      - The load-step and enable budgets in doc/ldo.md. The first candidate needs 185 uS from VSNS into G at 0.1 mA (bench passswing at ss_hot_low, commit b1cb354), and its sense chain gives 214.7 uS there (bench innerloop), 51.4 mV of ramp error. It misses at ff_hot_high (F26). Enable takes 3.07 us by hand at ss_cold_low. Rows load_undershoot and enable_settle at schematic level (step 3a part 2). Not built yet.
+   * - R17
+     - The plan's detector pulled the pass gate against the class-AB driver's native follower, whose current rises as the gate falls. At ss_hot_low a 60 mV fall of the gate raises the follower to about 6.3 uA against the detector's 4.7 uA mean, so the gate stops about 50 mV down and the pass device gives about 0.2 mA of the 5 mA.
+     - high
+     - In the rival the detector's current went into AD, the driver's input, which turns the follower off and opens the pull-down's switch, and the charge budget was written at AD with the pull-down's peak current (doc/ldo.md, Class-AB rival). The rival lost the study and was deleted.
+     - Load bench on the rival on commit 43cb17b, 435.71 mV at ss_hot_low and 462.68 mV at ff_hot_high, against 601.40 and 656.00 mV for the first candidate, beside the hand budget in doc/ldo.md.
+   * - R18
+     - A proportional detector is a second loop of high gain. N C_d = 16 pF gives about 0.163 S from VSNS to the pass current, crossing near 1.6e9 rad/s at 5 mA, and with poles near 3e7 rad/s it is unstable whenever it fires.
+     - high
+     - The rival's detector was a triggered current. A comparator switches a bounded current onto AD while VSNS stands more than its trigger away from a copy that settles in 1.2 us, so it has no proportional gain to probe. Its current is bounded but its charge is not, and at ff_hot_high its two branches relayed after a 1 mA step.
+     - Partial-step runs of the steps bench on commit 43cb17b: ripple_mv 0.30 mV at ss_hot_low and 293.70 mV at ff_hot_high on the rival, 1.20 and 0.026 mV on the first candidate (doc/ldo.md, Partial steps).
+   * - R19
+     - A current dead zone cannot tell a step from the loop's ringing and costs the step's charge. 30 mV in 100 ns passes 0.3 uA per pF, a 0.1 uA dead zone with N = 16 loses 0.16 pC, and ringing fires it above 16 mV at 1 MHz and 1.6 mV at 10 MHz.
+     - medium
+     - The rival's trigger compared a high-passed copy of VSNS with VREF, so X - VREF is VSNS less its low-passed copy, and tripped 25 to 30 mV from balance. The charge below the trigger (2.5 to 3.0 pC of the 100 pF) is in the hand budget. The steps bench runs the partial steps and prints the peak-to-peak VOUT in the last microsecond of each window, and the project's row step_ripple holds it at 12 mV on every corner.
+     - benches/ldo/steps.sp with tests/unit/test_ldo_steps_bench.py on stand-ins (13 and 11 mV in both orders, a run that ends early, a missing and a garbled cell). Row step_ripple in ``signoff run signoff/ldo.toml``.
+   * - R20
+     - nfet_03v3_nvt is modelled only at nine discrete (W, L) bins in the kit's binned ngspice library, and W 2 um at L 0.9 um fails with "could not find a valid modelname".
+     - low
+     - No change to the design. Every deck of the project includes the kit's combined continuous models, which cover L 0.5 to 0.908 um at any finger width from 0.42 um.
+     - Every run of signoff/ldo.toml and signoff/ldo_rival.toml on commit 43cb17b, which includes the combined library, with nfet_03v3_nvt at 40 um / 0.9 um, 8 um / 0.9 um and 2 um / 0.5 um, and no run voided by a model error.
    * - C1
      - The shutdown row passes when VOUT is not discharged. Bench passfloat at ff_hot_high lets VOUT float to 1.79 V while VIN draws 0.90 uA, inside the 1 uA shutdown_current row.
      - high
@@ -344,3 +364,33 @@ A finding is high when it would let a binding row of the specification fail or g
      - low
      - The farthest point is found to 1 nm, the step in which the figure is printed, and to 0.01 nm only while 15 um lies between the best point and the greatest bound left, so the verdict is decided as before. The same scratch count gave the mirror 0.4 million steps (27 s).
      - tests/unit/test_guard_ring_deck.py, three contacts about a point off every split of the box at 15 um plus and minus 0.02 and 0.5 nm (the case 0.02 nm past the limit passes wrongly when the finer step is turned off in a scratch call) and 400 nm inside. ``make greatest``.
+   * - F49
+     - In the rival the native follower could not bring the gate near VIN. The folded cascode's output stops about 0.2 V under VIN and the follower keeps 17 to 70 mV between gate and source at tt (its body on VSS), so with no load at tt the gate stayed 0.14 to 0.2 V under VIN and at 50 uA the amplifier's output sat at the top of its range. A keeper from VIN then had to hold the gate, and its slow mirror nodes put poles in the loop at light load (-144.7 deg at tt with no load on commit 67b41a5, and 0.7 deg at 50 uA in a scratch run of the same netlist).
+     - high
+     - The rival's last form held the gate with a diode-connected copy of the pass device at 1:50, which put the gate's pole at gm_p / 50 over the gate's capacitance and gave 42.5 to 118.9 deg at 50 uA, 500 uA and 5 mA over the four corners (commit 43cb17b), but not at zero load (F53). It cost the dropout row (F52). The first candidate's sense mirror pulls its gate up and is not affected.
+     - Loop bench on the rival on commits 67b41a5 and 43cb17b (doc/ldo.md, Class-AB rival).
+   * - F50
+     - The rival's keeper waited behind a comparator whose threshold current was 6.6 nA. With EN low nothing held the keeper's gate up, so at start-up the keeper held the pass gate on VIN and VOUT stayed at 0 V to the end of the enable run at ss_cold_low (scratch run on the netlist of commit d6cee94).
+     - high
+     - A pfet held the keeper's gate on VIN while EN was low (commit 67b41a5), and the keeper was later removed with the gate diode of F49.
+     - Enable bench on the rival at ss_cold_low, 8.0 to 16.7 us on commit 67b41a5.
+   * - F51
+     - A triggered detector at microampere bias cannot meet row load_undershoot. VOUT reaches a 25 to 30 mV trigger 10 to 11 ns into the edge and the row's 60 mV is spent at 15.6 ns, while the rival's comparator reached full output 20 to 40 ns after the trip (a probe of the load step at ss_hot_low).
+     - high
+     - None. The row needs the pass current to follow the load within about 1.2 ns (Budgets, Load step), and neither candidate has a path that fast inside the quiescent row. The row stays in signoff/pending with the first candidate's figure after three attempts on it.
+     - Load bench on both candidates on commit 43cb17b (doc/ldo.md, Choice).
+   * - F52
+     - A gate held by a diode-connected copy of the pass device leaves the pull-down the copy's current to carry. In dropout the copy carries milliamperes and the gate does not reach 0.1 V, so the rival gave no dropout figure at ss_hot_low and ss_cold_low, and at 5 mA at ss_cold_low its pull-down's bias fell short and VOUT fell 1479 mV (row accuracy).
+     - high
+     - None, because the rival lost the study. A rival that kept the diode would need a limit on the copy's current or a switch that opens it in dropout.
+     - ``signoff run signoff/ldo_rival.toml --only spec`` on commit 43cb17b.
+   * - F53
+     - The loop bench unwrapped the phase from 1 Hz and took 180 deg plus the phase at each crossing as the margin, so a loop whose phase rose past +180 deg printed margins above 180 deg. The rival printed 325.79 and 376.55 deg at zero load, where the phase at the crossing lay 34 deg past and 17 deg short of -180 deg, and the row would have counted both as met.
+     - high
+     - The bench brings every margin into (-180, 180] deg before it keeps the least.
+     - tests/unit/test_ldo_loop_bench.py on stand-ins whose phase rises past +180 deg, with two crossings in both orders. Bench loop in ``signoff run signoff/ldo.toml``.
+   * - F54
+     - signoff read a ripple figure of the steps bench under about 0.1 mV as a figure printed without its unit's prefix and left row step_ripple unmeasured ("seems not to be printed in mV"), although a settled output rings far less than a millivolt.
+     - low
+     - The steps bench lists ripple_mv in ``as_printed`` in signoff/ldo.toml.
+     - Row step_ripple in ``signoff run signoff/ldo.toml``.

@@ -21,9 +21,9 @@ The project needs these tools on the machine: Python 3.11 (the venv is made from
 
 | Folder | Contents |
 | --- | --- |
-| cayldo/ | the package: `tech.py` (layers and rule values), `draw.py`, `devices.py` (finger stacks, contacts, a plain wired row, the precision poly resistor), `schematic.py`, `primitives/` (one generator a primitive), `blocks/ldo/` (the LDO's candidates as Hdl21 modules), `checks/` (the guard-ring rule deck), `cells.py` (the reference cells, the greatest cells and the blocks that are built) |
+| cayldo/ | the package: `tech.py` (layers and rule values), `draw.py`, `devices.py` (finger stacks, contacts, a plain wired row, the precision poly resistor), `schematic.py`, `primitives/` (one generator a primitive), `blocks/ldo/` (the LDO as an Hdl21 module), `checks/` (the guard-ring rule deck), `cells.py` (the reference cells, the greatest cells and the blocks that are built) |
 | benches/prims/ | characterisation decks of the primitives |
-| benches/ldo/ | the LDO's eight benches, which signoff/ldo.toml runs on the cell `ldo` |
+| benches/ldo/ | the LDO's nine benches, which signoff/ldo.toml runs on the cell `ldo` |
 | signoff/ | `prims.toml`, `ldo.toml`, `greatest.toml` (run by `make greatest` only), copies of the locked limits, `pending` |
 | tests/ | pytest: `unit/` on the built views before sign-off, `cases/` for inputs written here, `faults/` for the planted-fault patches that signoff applies to a copy |
 | doc/ | primitive reference, the project's review table (design_review.rst) and the LDO notes |
