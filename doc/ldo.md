@@ -88,7 +88,7 @@ Enable misses by two to four times (7.8 to 18.7 us against 5 us at the four corn
 
 ## Class-AB rival
 
-Step 3b drew the plan's rival as a second Hdl21 module, `cayldo/blocks/ldo/classab.py`, built as the cell `ldo` and run by signoff/ldo_rival.toml, a copy of signoff/ldo.toml with the same benches, corners and locked limits. It lost the study (Choice, below) and was deleted from the package. Its last form is commit 43cb17b, and its figures stand only on this page.
+Step 3b drew the plan's rival as a second Hdl21 module, `cayldo/blocks/ldo/classab.py`, built as the cell `ldo` and run by signoff/ldo_rival.toml, a copy of signoff/ldo.toml with the same benches, corners and locked limits. It lost the study (Choice, below) and was deleted from the package. Its last form is commit 43cb17b, and its figures stand only on this page. Its built netlist kept the VSNS rule (six pass-device drains on VOUT and 22 sensing devices on VSNS), read by the checker of tests/unit/test_vsns_rule.py, called by hand on its forms of commits d6cee94 and 43cb17b rather than by a test case.
 
 The rival keeps the pass array, the input pair, the bias and the enable switches of the first candidate. A folded-cascode stage drives the high-impedance node A, which a Miller capacitor from VSNS makes the dominant pole. A resistor carries A to the driver's input AD. AD holds the native follower that pulls the gate up and the pfet switch that opens the common-source pull-down's bias, so that a fall of AD turns the follower off and the pull-down on. A diode-connected copy of the pass device at 1:50 holds the gate, so the pass current is fifty times the pull-down's excess over the follower, and the gate's pole follows the load. No capacitor is on the gate. Two comparators hold VSNS against a copy that settles through a high-pass, and past their trigger level switch a bounded current onto AD, down on a fall of VSNS and up on a rise. The resistor lets them move AD without moving the Miller capacitor.
 
@@ -110,7 +110,7 @@ This budget was written after the rival's sizing runs in scratch decks and after
 
 The driver's input AD carries about 45 fF: the follower's gate (about 108 fF, bootstrapped to about 20 fF by its source), its overlap (about 10 fF), the switch's gate (about 10 fF) and the detector's switches and the resistor's end (about 5 fF). The detector's 12 uA holds AD 0.84 V under A against the 70 kohm, which turns the follower off and opens the switch, and AD gets there in R C = 3.2 ns. The open switch passes its limit into the pull-down's diode, so the pull-down carries eight times the limit, 384 uA at tt and 102 uA at ss_hot_low, where the limit is 12.7 uA (operating point at 5 mA, 112 uA read). The step from 0.1 mA to 5 mA at ss_hot_low moves 0.467 pC onto the gate (Budgets, Load step), 4.6 ns at 102 uA, and at 5 mA the gate diode takes 100 uA of the pull-down's current.
 
-The detector is a triggered current, bounded in current but not in charge. Its pair trips where the narrow side carries half the tail, at n kT/q ln 2 from balance, 25 mV at tt and 30 mV at 85 C. With no response of the pass device VOUT falls as r t^2 / (2 C) with r = 4.9e4 A/s, so it reaches the trigger 10.1 to 11.1 ns into the edge, and the charge lost below the trigger is 2.5 to 3.0 pC of the 100 pF. The row's 60 mV is spent at 15.6 ns. The comparator's output is a mirror node at 0.33 to 0.5 uA against the switch's gate, and a probe of the load step at ss_hot_low read its output at 0.06 V 30 ns into the edge and at 1.18 V at 50 ns, by which time VOUT had fallen 0.5 V. A comparator at this bias cannot meet the row, whatever current it switches. The trigger would have to come within about 5 ns of the edge's start, and the pass current follow within the 1.2 ns of the Budgets (Load step). The copy's time constant of 1.2 us is the hold-off, and the current lasts as long as VSNS stays more than the trigger under the copy, plus the comparator's release.
+The detector is a triggered current, bounded in current but not in charge. Its pair trips where the narrow side carries half the tail, at n kT/q ln 2 from balance, 25 mV at tt and 30 mV at 85 C. With no response of the pass device VOUT falls as r t^2 / (2 C) with r = 4.9e4 A/s, so it reaches the trigger 10.1 to 11.1 ns into the edge, and the charge lost below the trigger is 2.5 to 3.0 pC of the 100 pF. The row's 60 mV is spent at 15.6 ns. The comparator's output is a mirror node at 0.33 to 0.5 uA against the switch's gate, and a probe of the load step at ss_hot_low read its output at 0.06 V 30 ns into the edge and at 1.18 V at 50 ns, by which time VOUT had fallen 0.5 V (a scratch run on the netlist of commit 67b41a5, whose detector is that of the last form). A comparator at this bias cannot meet the row, whatever current it switches. The trigger would have to come within about 5 ns of the edge's start, and the pass current follow within the 1.2 ns of the Budgets (Load step). The copy's time constant of 1.2 us is the hold-off, and the current lasts as long as VSNS stays more than the trigger under the copy, plus the comparator's release.
 
 A full packet overdrives a partial step. From 0.1 mA to 1 mA the gate must take about 0.1 pC, which the pull-down gives in about 1 ns at ss_hot_low, and it keeps pulling through the comparator's release, some 20 ns, about 2 pC in all. The gate then passes the 5 mA level, VOUT rises past the opposite trigger, and the two branches can relay. The partial-step runs below show it at ff_hot_high.
 
@@ -161,11 +161,11 @@ Both candidates ran the deciding rows with the same bench decks on commit 43cb17
 | phase_margin (deg) | ff_hot_high, zero | at least 45 | 79.13 | no crossing |
 | phase_margin (deg) | ss_cold_low, zero | at least 45 | 92.38 | 376.55 as printed |
 
-At zero load the phase of the rival's loop gain rises from 1 Hz instead of falling. At tt it passes +72 deg at 1 kHz and +145 deg at the crossing near 87 kHz, and at ss_cold_low it jumps from +18 to +155 deg between 1 and 3.2 kHz (scratch runs of the loop bench with the sweep printed, on the netlist of commit 43cb17b). A rising phase marks poles in the right half plane, that is a loop inside the cell that the probe does not open, and it was not found. The bench's margin, 180 deg plus the unwrapped phase, then read 325.79 and 376.55 deg, where the phase at the crossing lies 34 deg past and 17 deg short of -180 deg (review row F53). At ff_hot_high with no load the rival's loop gain stays under one at every frequency, because the pass device's leakage pins the gate on VIN and only the sinks regulate, and VOUT stands 37 mV high. The rival's undershoot is 28% and 29% smaller than the first candidate's, because its pull-down opens once the comparator trips, but both miss the row by seven to eleven times for the reason of the hand budget. Its enable at 12 kohm is 22% slower, because A climbs from VSS through the Miller capacitor.
+At zero load the phase of the rival's loop gain rises from 1 Hz instead of falling. At tt it passes +72 deg at 1 kHz and +145 deg at the crossing near 87 kHz, and at ss_cold_low it jumps from +18 to +155 deg between 1 and 3.2 kHz (scratch runs of the loop bench with the sweep printed, on the netlist of commit 43cb17b). A rising phase marks poles in the right half plane, that is a loop inside the cell that the probe does not open, and it was not found. The bench's margin, 180 deg plus the unwrapped phase, then read 325.79 and 376.55 deg, where the phase at the crossing lies 34 deg past and 17 deg short of -180 deg (review row F53). At ff_hot_high with no load the rival's loop gain stays under one at every frequency, because the pass device's leakage pins the gate on VIN and only the sinks regulate, and VOUT stands 37 mV high. The rival's undershoot is 28% and 30% smaller than the first candidate's, because its pull-down opens once the comparator trips, but both miss the row by seven to eleven times for the reason of the hand budget. Its enable at 12 kohm is 22% slower, because A climbs from VSS through the Miller capacitor.
 
 The rival's run of every row (`signoff run signoff/ldo_rival.toml --only spec` on commit 43cb17b) also missed accuracy (1479 mV at ss_cold_low with 5 mA, where the gate diode asks more of the pull-down than its bias gives, and 1837 mV over the mismatch samples), gave no dropout figure at ss_hot_low or ss_cold_low (VOUT more than 1% low at the rail's floor with 5 mA), undershot 1745 mV at ss_cold_low and missed step_ripple at tt (425.7 mV).
 
-The first candidate misses load_undershoot and enable_settle, and the rival meets neither of them, so the larger worst margin over the binding rows decides. The first candidate's worst is load_undershoot, 656.0 mV against 60 mV. The rival misses the same row by up to 1745 mV and also misses phase margin, accuracy, dropout and the mismatch row, which the first candidate meets. The first candidate is the design, and parts 2 to 5 of the plan start from it. Both rows that the two candidates miss have three recorded attempts on it (Load step and Enable, above) and stay in signoff/pending with their figures.
+The first candidate misses load_undershoot and enable_settle, and the rival meets neither of them, so the larger worst margin over the binding rows decides. The first candidate's worst is load_undershoot, 656.0 mV against 60 mV. The rival's undershoot reaches 1745 mV on the same row, and it also misses phase margin, accuracy, dropout and the mismatch row, which the first candidate meets. The first candidate is the design, and parts 2 to 5 of the plan start from it. Both rows that the two candidates miss have three recorded attempts on it (Load step and Enable, above) and stay in signoff/pending with their figures.
 
 ## Budgets
 
