@@ -46,7 +46,14 @@ let phase = 180 / pi * cph(tloop)
 let lf = log10(real(frequency))
 let n = length(tloop)
 
-* every crossing of unity gain, keeping the least margin
+* every crossing of unity gain and of -180 deg, keeping the least margins.
+* The unwrapped phase can be whole turns off, because cph starts from the phase
+* at 1 Hz taken in (-180, 180] and turns the wrong way where a lightly damped
+* pair moves the phase by more than 180 deg between two points. Each phase
+* margin is therefore brought into (-180, 180] before the least is kept, and
+* the gain margin is read wherever the phase crosses an odd multiple of
+* 180 deg. After cph two points lie at most 180 deg apart, so when their turn
+* counts a and b differ, the level between them is 180 (a + b).
 let pm_count = 0
 let gm_count = 0
 let pm_deg = 0
@@ -60,16 +67,17 @@ while k lt n - 1
   if (a ge 0) ne (b ge 0)
     let x = a / (a - b)
     let margin = 180 + phase[k] + x * (phase[k + 1] - phase[k])
+    let margin = margin - 360 * ceil((margin - 180) / 360)
     if pm_count eq 0 or margin lt pm_deg
       let pm_deg = margin
       let ugf_hz = 10 ^ (lf[k] + x * (lf[k + 1] - lf[k]))
     end
     let pm_count = pm_count + 1
   end
-  let a = phase[k] + 180
-  let b = phase[k + 1] + 180
-  if (a ge 0) ne (b ge 0)
-    let x = a / (a - b)
+  let a = floor((phase[k] + 180) / 360)
+  let b = floor((phase[k + 1] + 180) / 360)
+  if a ne b
+    let x = (phase[k] - 180 * (a + b)) / (phase[k] - phase[k + 1])
     let margin = -(gain_db[k] + x * (gain_db[k + 1] - gain_db[k]))
     if gm_count eq 0 or margin lt gm_db
       let gm_db = margin

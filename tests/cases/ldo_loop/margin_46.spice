@@ -1,0 +1,14 @@
+* the three-stage stand-in with 0.635 pF on the second stage, whose pole at
+* 1.57e8 rad/s leaves a margin of about 46 deg
+.subckt ldo VIN VSS VOUT VSNS VREF EN
+eref ref VSS VREF VSS 2
+g1 n1 VSS VSNS ref 1m
+r1 n1 VSS 10k
+c1 n1 VSS 0.333333p
+g2 n2 VSS n1 VSS 1m
+r2 n2 VSS 10k
+c2 n2 VSS 0.635p
+g3 VOUT VSS n2 VSS 0.1m
+rout VOUT VSS 200k
+rsns VSNS VSS 200k
+.ends
