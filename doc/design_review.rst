@@ -367,7 +367,7 @@ A finding is high when it would let a binding row of the specification fail or g
    * - F49
      - In the rival the native follower could not bring the gate near VIN. The folded cascode's output stops about 0.2 V under VIN and the follower keeps 17 to 70 mV between gate and source at tt (its body on VSS), so with no load at tt the gate stayed 0.14 to 0.2 V under VIN and at 50 uA the amplifier's output sat at the top of its range. A keeper from VIN then had to hold the gate, and its slow mirror nodes put poles in the loop at light load (-144.7 deg at tt with no load on commit 67b41a5, and 0.7 deg at 50 uA in a scratch run of the same netlist).
      - high
-     - The rival's last form held the gate with a diode-connected copy of the pass device at 1:50, which put the gate's pole at gm_p / 50 over the gate's capacitance and gave 42.5 to 118.9 deg at 50 uA, 500 uA and 5 mA over the four corners (commit 43cb17b), but not at zero load (F53). It cost the dropout row (F52). The first candidate's sense mirror pulls its gate up and is not affected.
+     - The rival's last form held the gate with a diode-connected copy of the pass device at 1:50, which put the gate's pole at gm_p / 50 over the gate's capacitance and gave 42.5 to 79.5 deg at 50 uA and 500 uA over the four corners (commit 43cb17b), but not at zero load (F53) nor at 5 mA at ss_hot_low and ss_cold_low, where the loop gain at 1 Hz is about -100 dB (F52) and the bench of F53 reads -129.7 and -107.8 deg. It cost the dropout row (F52). The first candidate's sense mirror pulls its gate up and is not affected.
      - Loop bench on the rival on commits 67b41a5 and 43cb17b (doc/ldo.md, Class-AB rival).
    * - F50
      - The rival's keeper waited behind a comparator whose threshold current was 6.6 nA. With EN low nothing held the keeper's gate up, so at start-up the keeper held the pass gate on VIN and VOUT stayed at 0 V to the end of the enable run at ss_cold_low (scratch run on the netlist of commit d6cee94).
@@ -387,8 +387,8 @@ A finding is high when it would let a binding row of the specification fail or g
    * - F53
      - The loop bench unwrapped the phase from 1 Hz and took 180 deg plus the phase at each crossing as the margin, so a loop whose phase rose past +180 deg printed margins above 180 deg. The rival printed 325.79 and 376.55 deg at zero load, where the phase at the crossing lay 34 deg past and 17 deg short of -180 deg, and the row would have counted both as met.
      - high
-     - The bench brings every margin into (-180, 180] deg before it keeps the least.
-     - tests/unit/test_ldo_loop_bench.py on stand-ins whose phase rises past +180 deg, with two crossings in both orders. Bench loop in ``signoff run signoff/ldo.toml``.
+     - The bench brings every margin into (-180, 180] deg before it keeps the least, and reads the gain margin at a crossing of any odd multiple of 180 deg. On the rival's netlist it reads -34.2 deg at tt and 16.6 deg at ss_cold_low with no load. Beside a pole pair that rings between two points of the sweep, the direction of that step's phase is a guess, so the gain margin can still be read wrongly there.
+     - tests/unit/test_ldo_loop_bench.py on stand-ins whose phase is a turn off (a ringing pair below the crossing, two crossings with the worse first and last, a conditionally stable loop, margins of 44 and 46 deg), and a listed miss for the gain margin beside a ringing pair (two cases). Bench loop in ``signoff run signoff/ldo.toml``, 79.13 to 92.38 deg at zero load as before.
    * - F54
      - signoff read a ripple figure of the steps bench under about 0.1 mV as a figure printed without its unit's prefix and left row step_ripple unmeasured ("seems not to be printed in mV"), although a settled output rings far less than a millivolt.
      - low
