@@ -161,7 +161,7 @@ Both candidates ran the deciding rows with the same bench decks on commit 43cb17
 | phase_margin (deg) | ff_hot_high, zero | at least 45 | 79.13 | no crossing |
 | phase_margin (deg) | ss_cold_low, zero | at least 45 | 92.38 | 376.55 as printed, 16.6 by the corrected bench |
 
-At zero load the phase of the rival's loop gain rises from 1 Hz instead of falling. At tt it passes +72 deg at 1 kHz and +145 deg at the crossing near 87 kHz, and at ss_cold_low it jumps from +18 to +155 deg between 1 and 3.2 kHz (scratch runs of the loop bench with the sweep printed, on the netlist of commit 43cb17b). A rising phase marks poles in the right half plane, that is a loop inside the cell that the probe does not open, and it was not found. The bench's margin, 180 deg plus the unwrapped phase, then read 325.79 and 376.55 deg, where the phase at the crossing lies 34 deg past and 17 deg short of -180 deg. The bench now brings every margin into (-180, 180] deg (review row F53), and the same netlist reads -34.2 and 16.6 deg; the first candidate's figures are unchanged by it. At ff_hot_high with no load the rival's loop gain stays under one at every frequency, because the pass device's leakage pins the gate on VIN and only the sinks regulate, and VOUT stands 37 mV high. The rival's undershoot is 28% and 30% smaller than the first candidate's, because its pull-down opens once the comparator trips, but both miss the row by seven to eleven times for the reason of the hand budget. Its enable at 12 kohm is 22% slower, because A climbs from VSS through the Miller capacitor.
+At zero load the phase of the rival's loop gain rises from 1 Hz instead of falling. At tt it passes +72 deg at 1 kHz and +145 deg at the crossing near 87 kHz, and at ss_cold_low it jumps from +18 to +155 deg between 1 and 3.2 kHz (scratch runs of the loop bench with the sweep printed, on the netlist of commit 43cb17b). A rising phase marks poles in the right half plane, that is a loop inside the cell that the probe does not open, and it was not found. The bench's margin, 180 deg plus the unwrapped phase, then read 325.79 and 376.55 deg, where the phase at the crossing lies 34 deg past and 17 deg short of -180 deg. The bench now brings every margin into (-180, 180] deg (review row F53), and the same netlist reads -34.2 and 16.6 deg. The first candidate's figures are unchanged by it. At ff_hot_high with no load the rival's loop gain stays under one at every frequency, because the pass device's leakage pins the gate on VIN and only the sinks regulate, and VOUT stands 37 mV high. The rival's undershoot is 28% and 30% smaller than the first candidate's, because its pull-down opens once the comparator trips, but both miss the row by seven to eleven times for the reason of the hand budget. Its enable at 12 kohm is 22% slower, because A climbs from VSS through the Miller capacitor.
 
 The rival's run of every row (`signoff run signoff/ldo_rival.toml --only spec` on commit 43cb17b) also missed accuracy (1479 mV at ss_cold_low with 5 mA, where the gate diode asks more of the pull-down than its bias gives, and 1837 mV over the mismatch samples), gave no dropout figure at ss_hot_low or ss_cold_low (VOUT more than 1% low at the rail's floor with 5 mA), undershot 1745 mV at ss_cold_low and missed step_ripple at tt (425.7 mV).
 
