@@ -97,15 +97,14 @@ GREATEST = {params.name: (generator, params) for generator, params in (
 GREATEST_MATCHED = ("greatest_pair_n", "greatest_pair_p", "greatest_pair_nvt", "greatest_mirror_n",
                     "greatest_mirror_p", "greatest_divider")
 
-# blocks drawn so far as schematics only, by file name; signoff/ldo.toml runs
-# the benches on the subcircuit ldo
+# blocks drawn so far as schematics only; signoff/ldo.toml runs the benches on them
 BLOCKS = {
     "ldo": (follower, follower.Params(name="ldo")),
 }
 
 
-def write_schematic(name, generator, params, out):
-    spice = os.path.join(out, "spice", f"{name}.spice")
+def write_schematic(generator, params, out):
+    spice = os.path.join(out, "spice", f"{params.name}.spice")
     os.makedirs(os.path.dirname(spice), exist_ok=True)
     text = schematic.spice(generator.schematic_module(params))
     with open(spice, "w") as handle:
@@ -144,7 +143,7 @@ def main(argv=None):
         parser.error(f"unknown cells: {' '.join(unknown)}")
     for name in names:
         if name in BLOCKS:
-            print(write_schematic(name, *BLOCKS[name], args.out))
+            print(write_schematic(*BLOCKS[name], args.out))
             continue
         generator, params = known[name]
         for path in write(generator, params, args.out):
