@@ -46,3 +46,16 @@ def run(deck, stand_in, tmp_path, wanted, models=False, vdd=1.8):
         raise BenchError(f"ngspice ended {done.returncode} with figures {sorted(figures)}:\n"
                          f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return figures
+
+
+def with_params(stand_in, tmp_path, **params):
+    """A copy of the stand-in in tmp_path with the defaults of its parameters replaced as given."""
+    if not params:
+        return stand_in
+    text = Path(stand_in).read_text()
+    for name, value in params.items():
+        default = next(word for word in text.split() if word.startswith(name + "="))
+        text = text.replace(default, f"{name}={value}")
+    path = tmp_path / Path(stand_in).name
+    path.write_text(text)
+    return path

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from bench_runner import ROOT, BenchError, run as run_deck
+from bench_runner import ROOT, BenchError, run as run_deck, with_params
 
 DECK = ROOT / "benches" / "ldo" / "enable.sp"
 CASES = ROOT / "tests" / "cases" / "ldo_enable"
@@ -20,14 +20,7 @@ def run(case, tmp_path, rload=None, **params):
         assert text.count(".param rload = 1g\n") == 1
         deck = tmp_path / "enable.sp"
         deck.write_text(text.replace(".param rload = 1g\n", f".param rload = {rload}\n"))
-    if params:
-        text = stand_in.read_text()
-        for name, value in params.items():
-            default = next(word for word in text.split() if word.startswith(name + "="))
-            text = text.replace(default, f"{name}={value}")
-        stand_in = tmp_path / case
-        stand_in.write_text(text)
-    return run_deck(deck, stand_in, tmp_path, WANTED)
+    return run_deck(deck, with_params(stand_in, tmp_path, **params), tmp_path, WANTED)
 
 
 def test_exponential_rise_settles_in_ln_100_time_constants(tmp_path):

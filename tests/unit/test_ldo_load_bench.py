@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from bench_runner import ROOT, BenchError, run as run_deck
+from bench_runner import ROOT, BenchError, run as run_deck, with_params
 
 DECK = ROOT / "benches" / "ldo" / "load.sp"
 CASES = ROOT / "tests" / "cases" / "ldo_load"
@@ -12,15 +12,7 @@ WANTED = ("undershoot_mv", "overshoot_mv")
 
 def run(case, tmp_path, **params):
     """The load deck on a stand-in, with the stand-in's defaults replaced as given."""
-    stand_in = CASES / case
-    if params:
-        text = stand_in.read_text()
-        for name, value in params.items():
-            default = next(word for word in text.split() if word.startswith(name + "="))
-            text = text.replace(default, f"{name}={value}")
-        stand_in = tmp_path / case
-        stand_in.write_text(text)
-    return run_deck(DECK, stand_in, tmp_path, WANTED)
+    return run_deck(DECK, with_params(CASES / case, tmp_path, **params), tmp_path, WANTED)
 
 
 @pytest.mark.parametrize("first, second", [(10, 4), (4, 10)])

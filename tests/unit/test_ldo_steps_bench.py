@@ -1,6 +1,6 @@
 import pytest
 
-from bench_runner import ROOT, BenchError, run as run_deck
+from bench_runner import ROOT, BenchError, run as run_deck, with_params
 
 DECK = ROOT / "benches" / "ldo" / "steps.sp"
 CASES = ROOT / "tests" / "cases" / "ldo_steps"
@@ -13,16 +13,7 @@ ENDS = dict(zip(RIPPLES, (25, 45, 65, 85)))
 
 
 def stand_in(case, tmp_path, **params):
-    """The stand-in's file, with its defaults replaced as given."""
-    path = CASES / case
-    if params:
-        text = path.read_text()
-        for name, value in params.items():
-            default = next(word for word in text.split() if word.startswith(name + "="))
-            text = text.replace(default, f"{name}={value}")
-        path = tmp_path / case
-        path.write_text(text)
-    return path
+    return with_params(CASES / case, tmp_path, **params)
 
 
 def run(case, tmp_path, **params):
