@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture and R17 to R20 of its review of the rival, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs, reading and the review of the LDO's first candidate turned up since (F1 to F54). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
+This table follows every finding that the project has against its design: R1 to R16 of the design review of the architecture and R17 to R20 of its review of the rival, the two cases of the second review of the plan (C1, C2), and the findings that the project's own runs, reading and the review of the LDO's first candidate turned up since (F1 to F55). Each row gives the case that fails without the fix, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built names the step that brings its test, and that part stands in signoff/pending until then.
 
 A finding is high when it would let a binding row of the specification fail or give a wrong sign-off verdict, medium when it makes a stretch row fail or a figure or check mislead without a binding row failing, and low when it costs area, time or clarity but leaves every figure right.
 
@@ -394,3 +394,8 @@ A finding is high when it would let a binding row of the specification fail or g
      - low
      - The steps bench lists ripple_mv in ``as_printed`` in signoff/ldo.toml.
      - Row step_ripple in ``signoff run signoff/ldo.toml``.
+   * - F55
+     - The notes read enable's 20 us figures as settled, one mismatch draw as the row's margin, phase margin as held everywhere.
+     - medium
+     - They now say lower bounds, one draw only, and the configuration's corners.
+     - No test. Rows in signoff/pending.

@@ -36,7 +36,7 @@ Every figure comes from `signoff run signoff/ldo.toml` on commit 8ba743c, on the
 | load_undershoot (mV) | 60 | 558.82 | 601.40 | 656.00 | 456.58 |
 | phase_margin (deg) | 45 | 83.32 | 51.03 | 79.13 | 64.26 |
 | accuracy (mV) | 18 | 1.10 | 1.80 | 2.14 | 0.52 |
-| accuracy_mismatch (mV) | 18 | 15.59 worst of 30 samples | | | |
+| accuracy_mismatch (mV) | 18 | 15.59 worst of the schematic's 30 samples, and another draw of 30 fails the row | | | |
 | ron_prediction (%) | 20 | -3.94 | -4.29 | -4.74 | -4.22 |
 | psrr_100k (dB, stretch) | 20 | 0.07 | -0.39 | 0.53 | -0.63 |
 | on_resistance (ohm, stretch) | 40 | 24.99 | 29.93 | 24.77 | 25.94 |
@@ -47,7 +47,7 @@ Every figure comes from `signoff run signoff/ldo.toml` on commit 8ba743c, on the
 | shutdown_vout (mV) | 50 | 0.05 | 0.17 | 9.63 | 0.00 |
 | step_ripple (mV) | 12 | 0.09 | 1.20 | 0.03 | 0.21 |
 
-The row step_ripple and its bench came with the study of step 3b, and its figures come from the run of `signoff run signoff/ldo.toml` on the commit that deleted the rival, in which every other figure of the table came out as above. The dropout, quiescent, phase margin, accuracy, mismatch, R_on prediction, shutdown and partial-step rows hold at every corner, and enable and load step miss. Every run printed its figure. The loop's phase reaches -180 deg only between 37 and 416 GHz (`gm_hz`), so the loop bench sweeps to 10 THz, and the gain margin is read far above any frequency at which the cell works, where the schematic holds no wiring (review row F44). At tt with no load the phase is -160 deg at 10 GHz, where the loop gain is 74 dB down (a scratch copy of that run with the sweep printed). The figures of the other rows agree with those of the run on commit 958d803 to the two decimals of the table; only the loop bench changed between the two. The load bench's check of VOUT before each edge, added after it on commit 46ec7e3, left the load figures as they were (`signoff run signoff/ldo.toml --only spec`). The gate's lowest level in dropout is 0.6 to 12 mV (bench dropout, R14), and the gate sits 9.0 mV under VIN at ff_hot_high with no load (bench iq, R15). The enable figures are long because VC starts from VREF and settles with the outer loop's time constant (Inner loop). At ff_hot_high the pass device leaks 47.7 uA with EN low, so shutdown_current stays missed as the shutdown section below foresaw.
+The row step_ripple and its bench came with the study of step 3b, and its figures come from the run of `signoff run signoff/ldo.toml` on the commit that deleted the rival, in which every other figure of the table came out as above. With the schematic pass array, the dropout, quiescent, phase margin, accuracy, R_on prediction, shutdown and partial-step rows hold at the four corners of the configuration, and enable and load step miss. Every run printed its figure. The mismatch row holds on the schematic's 30-sample draw only. The pass array's extracted view holds more device instances, so the fixed seeds draw every sample anew (review row F9), and that draw of 30 fails the row. The row therefore holds by its draw and not by margin, and the layout's extracted netlist will redraw it again. The extracted pass array also takes margin from the case of 1.4 V and 5 mA. There the pass device works just above its dropout, and the array's wiring adds to its drop, so the device sits nearer to triode. With the extracted array in the cell, phase margin fails at ss with low passives, 85 C, 1.4 V and 5 mA, a crossing that the configuration does not run (study:crossings_schematic in signoff/pending). The loop's phase reaches -180 deg only between 37 and 416 GHz (`gm_hz`), so the loop bench sweeps to 10 THz, and the gain margin is read far above any frequency at which the cell works, where the schematic holds no wiring (review row F44). At tt with no load the phase is -160 deg at 10 GHz, where the loop gain is 74 dB down (a scratch copy of that run with the sweep printed). The figures of the other rows agree with those of the run on commit 958d803 to the two decimals of the table; only the loop bench changed between the two. The load bench's check of VOUT before each edge, added after it on commit 46ec7e3, left the load figures as they were (`signoff run signoff/ldo.toml --only spec`). The gate's lowest level in dropout is 0.6 to 12 mV (bench dropout, R14), and the gate sits 9.0 mV under VIN at ff_hot_high with no load (bench iq, R15). The enable figures are long because VC starts from VREF and settles with the outer loop's time constant (Inner loop), and at ss_hot_low and ss_cold_low with 240 ohm they are lower bounds (Enable). At ff_hot_high the pass device leaks 47.7 uA with EN low, so shutdown_current stays missed as the shutdown section below foresaw.
 
 ## Inner loop
 
@@ -75,7 +75,7 @@ The load step misses by about ten times (456.6 to 656.0 mV against 60 mV). Withi
 
 ## Enable
 
-Enable misses by two to four times (7.8 to 18.7 us against 5 us at the four corners, 13.6 to 18.7 us at ss_cold_low). VC starts from VREF and settles with the outer loop's time constant of about 4 us (Inner loop). Three attempts to shorten that constant were run on the candidate at ss_cold_low, each with the enable bench at the three loads and the loop bench at zero load at the four corners. Each changes only the candidate's parameters, in a netlist built from them outside the repository, and was run with `signoff sim` on a scratch copy of signoff/ldo.toml that points at it, on the tree of commit 43cb17b.
+Enable misses by two to four times as the bench reads it (7.8 to 18.7 us against 5 us at the four corners, 13.6 to 18.7 us at ss_cold_low). At ss_hot_low and ss_cold_low with 240 ohm, VOUT still rings 20 us after EN, at about the rate at which the loop crosses at 5 mA, and leaves the 1% band afterwards. The enable bench ends just after 20 us and cannot see this, so the figures of its run are lower bounds there and the miss is larger than they show. VC starts from VREF and settles with the outer loop's time constant of about 4 us (Inner loop). Three attempts to shorten that constant were run on the candidate at ss_cold_low, each with the enable bench at the three loads and the loop bench at zero load at the four corners. Each changes only the candidate's parameters, in a netlist built from them outside the repository, and was run with `signoff sim` on a scratch copy of signoff/ldo.toml that points at it, on the tree of commit 43cb17b.
 
 | Attempt | Change | Enable at ss_cold_low, 240 ohm / 12 kohm / no load (us) | Least phase margin at zero load (deg) |
 | --- | --- | --- | --- |
@@ -165,7 +165,7 @@ At zero load the phase of the rival's loop gain rises from 1 Hz instead of falli
 
 The rival's run of every row (`signoff run signoff/ldo_rival.toml --only spec` on commit 43cb17b) also missed accuracy (1479 mV at ss_cold_low with 5 mA, where the gate diode asks more of the pull-down than its bias gives, and 1837 mV over the mismatch samples), gave no dropout figure at ss_hot_low or ss_cold_low (VOUT more than 1% low at the rail's floor with 5 mA), undershot 1745 mV at ss_cold_low and missed step_ripple at tt (425.7 mV).
 
-The first candidate misses load_undershoot and enable_settle, and the rival meets neither of them, so the larger worst margin over the binding rows decides. The first candidate's worst is load_undershoot, 656.0 mV against 60 mV. The rival's undershoot reaches 1745 mV on the same row, and it also misses phase margin, accuracy, dropout and the mismatch row, which the first candidate meets. The first candidate is the design, and parts 2 to 5 of the plan start from it. Both rows that the two candidates miss have three recorded attempts on it (Load step and Enable, above) and stay in signoff/pending with their figures.
+The first candidate misses load_undershoot and enable_settle, and the rival meets neither of them, so the larger worst margin over the binding rows decides. The first candidate's worst is load_undershoot, 656.0 mV against 60 mV. The rival's undershoot reaches 1745 mV on the same row, and it also misses phase margin, accuracy, dropout and the mismatch row, which the first candidate meets at the four corners of the configuration (the mismatch row on the schematic's draw only, Schematic figures). The first candidate is the design, and parts 2 to 5 of the plan start from it. Both rows that the two candidates miss have three recorded attempts on it (Load step and Enable, above) and stay in signoff/pending with their figures.
 
 ## Budgets
 
